@@ -1,0 +1,62 @@
+* LNA bench fixture
+
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+.param iref_scale=1
+.param supply_ramp=100n
+.param corner_temp=27
+
+* Trim state and sweep timing
+* The trim code sets all four through alterparam. The defaults hold code 6.
+.param trim_run=0 trim_code=6 trim_start=0 trim_step=1u
+.param trim_edge=1n
+.param trim_bit0={trim_code - 2*floor(trim_code/2)}
+.param trim_bit1={floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2={floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit3={floor(trim_code/8) - 2*floor(trim_code/16)}
+
+* Amplifier
+xdut rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 lna_top
+
+* Supply, ramped from zero in every transient
+* VCC is 2.5 V while the trim sweep runs and the corner's vdd otherwise.
+vsupply vcc 0 dc {trim_run > 0.5 ? 2.5 : vdd} pwl(0 0 {supply_ramp} {trim_run > 0.5 ? 2.5 : vdd})
+
+* Reference current
+ireference 0 iref {25u*iref_scale}
+rreference iref 0 1meg
+creference iref 0 1p
+
+* Trim pins
+* While trim_run is set, bit n toggles every 2^n steps, so the code counts
+* up from 0 to 15. Otherwise every source holds the level of trim_code.
+vvddd vddd 0 {vddd}
+vdrive0 drive0 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit0} {trim_run > 0.5 ? vddd : vddd*trim_bit0}
++ {trim_start + trim_step} {trim_edge} {trim_edge} {trim_step - trim_edge} {2*trim_step})
+vdrive1 drive1 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit1} {trim_run > 0.5 ? vddd : vddd*trim_bit1}
++ {trim_start + 2*trim_step} {trim_edge} {trim_edge} {2*trim_step - trim_edge} {4*trim_step})
+vdrive2 drive2 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit2} {trim_run > 0.5 ? vddd : vddd*trim_bit2}
++ {trim_start + 4*trim_step} {trim_edge} {trim_edge} {4*trim_step - trim_edge} {8*trim_step})
+vdrive3 drive3 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit3} {trim_run > 0.5 ? vddd : vddd*trim_bit3}
++ {trim_start + 8*trim_step} {trim_edge} {trim_edge} {8*trim_step - trim_edge} {16*trim_step})
+xbuffer0 trim0 drive0 vddd 0 sg13g2_buf_1
+xbuffer1 trim1 drive1 vddd 0 sg13g2_buf_1
+xbuffer2 trim2 drive2 vddd 0 sg13g2_buf_1
+xbuffer3 trim3 drive3 vddd 0 sg13g2_buf_1
+
+* Mixer input on RFOUT
+* A copy of Q2 at Q2's current density, within 10% over the corners. The
+* reference unit's base resistor is eight times the copy's, so both
+* base-current drops are equal.
+vnext next_supply 0 1.5
+xnext rfout next_supply 0 next_stage
+
+.subckt next_stage in supply gnd
+xcouple in base cap_cmim w=40u l=40u
+xcopy supply base gnd gnd npn13G2 Nx=8
+xreference reference reference_base gnd gnd npn13G2 Nx=1
+xfeed supply reference gnd rppd w=2u l=8.4u
+xbias_reference reference reference_base gnd rppd w=1u l=30u
+xbias_copy reference base gnd rppd w=1u l=3.75u
+xdecouple reference gnd cap_cmim w=40u l=40u
+.ends next_stage

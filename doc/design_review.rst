@@ -1,0 +1,93 @@
+Design review
+=============
+
+The plan of this amplifier was reviewed before any circuit was drawn, by reading it against the requirements with hand calculations from the npn13G2 model card and the kit's corner libraries. A second reading of the plan found four more cases. Each case below gives the failing case as it stood in the plan, its severity, the fix or the reason for none, and the test or run of this project that covers it. A case marked open has no fix yet and stands on the pending list of the sign-off.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - No.
+     - Failing case in the plan
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 1
+     - Cp outside the transistor multiplies the noise of rb and re. With Ct near 1.4 pF and Q1 as one Nx = 8 device at 5.1 mA, Q1 alone gave a noise figure of 9.5 to 11 dB at 10.6 GHz and tt.
+     - serious
+     - Ct of 0.55 to 0.7 pF as in the Chebyshev prototype, and Q1 as 32 repeated Nx = 1 units, so that rb + re is small.
+     - Row nf_max at every corner. The noise bench prints the largest device contributions at 10.6 GHz, and the S-parameter bench prints Ct at tt.
+   * - 2
+     - The terminal transconductance was half the budget (gm' = 0.10 S against Ic/VT = 0.2 S), so the ladder needed a negative Lg and S21 fell to about 4 dB at tt.
+     - serious
+     - Every stage is budgeted from gm' = gm/(1 + gm re). Q1 runs at 7 % of IKF in 32 units and Ls follows from wT,eff = gm'/Ct.
+     - Rows s21_min and s11_max at every corner. The S-parameter bench prints gm' of Q1 and Q2 at tt.
+   * - 3
+     - A resonance of L_G2 and C_G with Q2's input (through a base-emitter MIM) put a loop pole inside the band and gave 19.6 dB of ripple at best.
+     - serious
+     - No base-emitter MIM at Q2. L_G2 and C_G resonate alone near 5.8 GHz and the reactance of L_LD1 is the interstage load.
+     - Rows gain_ripple and mu_min at every corner.
+   * - 4
+     - A source resistor given temp= makes its noise at the circuit temperature in ngspice, so nf_max at slow_hot read 0.6 dB low, and the load's own noise was counted.
+     - serious
+     - The source resistor takes dtemp = 16.85 less the corner's temperature. The load is noiseless and the mixer stand-in's contributions are subtracted.
+     - tests/test_noise.py: a matched 10 dB attenuator reads 10 log(1 + (L - 1) T/290) within 0.02 dB at 27 and 85 C, and the stand-in's noise is left out.
+   * - 5
+     - The DC drop of Ls in Q1's emitter and unequal self-heating of Q1 and Q_B made the supply current drift by -4.1 % from 27 to -20 C after trim.
+     - serious
+     - An rppd R_EB under each Q_B unit copies the Ls drop, Q2's base comes from a diode stack so that VCE1 follows VBE, and Q1 and Q_B are the same Nx = 1 units at the same current density.
+     - Row icc_trim at -20, 27 and 85 C at every corner. The trim command prints the drift from 27 C (trim_drift_pct).
+   * - 6
+     - The trim window was centred too high, so a slow part at 0.8 times IREF ran out of codes.
+     - serious
+     - The nominal setting lands on code 6, and lna_ctrl is to reset to that code.
+     - Row icc_trim at iref_scale 0.8, 1.0 and 1.2 at every corner. The trim prints the chosen code.
+   * - 7
+     - The kit draws HBT mismatch per instance, whatever Nx. A mirror of one Nx = 8 device against one Nx = 1 device has a ratio sigma of 14 %.
+     - serious
+     - Repeated Nx = 1 instances and no m=. With 32 Q1 and 16 Q_B units the ratio sigma is 3.1 % (case 9).
+     - Rows icc_trim_mismatch and icc_trim_mismatch_iref.
+   * - 8
+     - rsil's +3100 ppm/K cancelled the corners' choice of load resistance, so the load's extremes (0.74 and 1.35 of nominal) were never simulated.
+     - serious
+     - Five corners, with slow_cold at rsil bcs and fast_hot at rsil wcs, 85 C and 2.4 V.
+     - Every RF row at the five corners.
+   * - 9
+     - At the reference extremes the trim range covered less than one sigma of mirror mismatch. A slow part at 0.8 times IREF with the Q1 to Q_B ratio 7.5 % low reached only 94 % of target at code 15, and no row ran mismatch away from the nominal reference.
+     - serious
+     - 32 Q1 units and 16 Q_B units (ratio 2, sigma 3.1 %) and B = 17. In the sign-off run on the schematic a slow part (slow_cold) at 0.8 times IREF trims to code 12 and a fast part (fast_cold) at 1.2 times to code 2.
+     - Row icc_trim_mismatch_iref: ten fixed seeds at iref_scale 0.8 and 1.2 at slow_cold and fast_cold, read at -20, 27 and 85 C.
+   * - 10
+     - The production trim code is lost at every reset or power cycle, because lna_ctrl resets to code 6. A slow part at 0.8 times IREF then runs at about 76 % of its target current.
+     - serious
+     - lna_ctrl is to take a 4-bit reset value from the chip's non-volatile trim store (code 6 when the store is blank). The register is not built yet.
+     - Open: listed on the pending list until lna_ctrl and its reset test exist.
+   * - 11
+     - Every bench trimmed at the supply it then measured, so supply drift after trim was never seen. The budget left 0.7 % for it.
+     - moderate
+     - Every bench trims at 27 C and 2.5 V, then sets the corner's VCC and temperature. The DAC's sinks are hv NMOS with long channels, so the error after trim stays within 1.61 % at the 2.4 and 2.6 V corners (sign-off run, schematic).
+     - Rows icc_trim and icc_trim_mismatch at corners of 2.4 and 2.6 V.
+   * - 12
+     - Stability was judged with coils whose Q is 4.8 at the interstage loop resonance, lossier than the specified 7, so a design that needed the extra loss would pass.
+     - moderate
+     - The S-parameter bench sweeps a second time with every coil's Q of 7 placed at the loop resonance, and mu_min is the lower of the two sweeps. The resonance lies at 12.85 GHz at tt, found on the schematic as the peak of Q2's base-emitter voltage for a current driven into Q1's collector.
+     - Row mu_min at every corner. The bench prints both sweeps' least mu.
+
+Smaller findings
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Fix
+   * - Trim quantisation is worst between codes 0 and 1.
+     - With B = 17 it is 2.9 % at code 0 and falls with the code. A part at tt with the nominal reference lands on code 6, where it is 2.2 %.
+   * - Cby of 10 pF is 5.1 ohm at 3.1 GHz against Q2's 1/gm' of about 10 ohm.
+     - Cby is 20 pF.
+   * - The VCE1 floor left out the Q2 base-current drop of a resistive divider.
+     - The diode stack replaces the divider, with an rppd in the stack that lifts VCE1 to 0.85 V (supply bench at tt, schematic). The supply bench prints VCE1 and VCE2.
