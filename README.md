@@ -80,7 +80,7 @@ make check    # runs the tests and the whole sign-off, as CI does (.ci/run)
 
 `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the two curves above from typical-corner runs.
 
-The whole sign-off run took 7 min 50 s on 8 cores, and the tests take about 15 s.
+On 8 cores the whole CI run (`.ci/run` on a clean clone: the tests, then the whole sign-off) took 8 min 18 s, of which the tests took 15 s.
 
 ## Pins
 
