@@ -4,6 +4,7 @@
 
 .param iref_scale=1
 .param supply_ramp=100n
+.param iref_delay=0
 .param corner_temp=27
 
 * Trim state and sweep timing
@@ -15,15 +16,22 @@
 .param trim_bit2={floor(trim_code/4) - 2*floor(trim_code/8)}
 .param trim_bit3={floor(trim_code/8) - 2*floor(trim_code/16)}
 
-* Amplifier
-xdut rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 lna_top
+* Amplifier, the core and its coils
+xcore rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 lg e1 c1 e2 g2 b2 c2 ld2 lna_core
+xcoils rfin rfout 0 lg e1 c1 e2 g2 b2 c2 ld2 lna_coils
 
 * Supply, ramped from zero in every transient
 * VCC is 2.5 V while the trim sweep runs and the corner's vdd otherwise.
-vsupply vcc 0 dc {trim_run > 0.5 ? 2.5 : vdd} pwl(0 0 {supply_ramp} {trim_run > 0.5 ? 2.5 : vdd})
+vsupply supply 0 dc {trim_run > 0.5 ? 2.5 : vdd} pwl(0 0 {supply_ramp} {trim_run > 0.5 ? 2.5 : vdd})
 
-* Reference current
-ireference 0 iref {25u*iref_scale}
+* Bond wire and pad on VCC
+lbond supply bond 1n
+rbond bond vcc 0.1
+cpad vcc 0 80f
+
+* Reference current, arriving iref_delay after the supply ramp starts
+* The 1 ps point keeps the times rising when there is no delay.
+ireference 0 iref dc {25u*iref_scale} pwl(0 0 {iref_delay + 1p} 0 {iref_delay + 10n} {25u*iref_scale})
 rreference iref 0 1meg
 creference iref 0 1p
 

@@ -6,7 +6,7 @@
 
 * 6 GHz tone of -40 dBm available from 50 ohm, starting after the bias settles
 * The tone stays off during the trim sweep, whose steps it would shrink.
-.param tone_frequency=6e9 tone_amplitude=6.325m tone_start=1.5u
+.param tone_frequency=6e9 tone_amplitude=6.325m tone_start=5.5u
 vrf rfsource 0 dc 0 sin(0 {trim_run > 0.5 ? 0 : tone_amplitude} {tone_frequency} {tone_start})
 rsource rfsource rfin r=50
 rload rfout 0 r=50

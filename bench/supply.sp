@@ -12,16 +12,11 @@ rload rfout 0 r=50
 .include $ROOT/bench/trim.sp
 
 * Power up at the corner with the code held
-let settle_begin = 1.5u
-let settle_end = 2u
+let settle_begin = 5.5u
+let settle_end = 6u
 let max_step = 5n
-save i(vsupply) v(vcc) v(xdut.c1) v(xdut.e1) v(xdut.c2) v(xdut.e2)
-save v(xdut.xcore.bias) v(xdut.xcore.xamp.d1) v(xdut.xcore.xamp.d2)
-let unit = 1
-while unit <= 16
-  save v(xdut.xcore.xmirror.e{$&unit})
-  let unit = unit + 1
-end
+save i(vsupply) v(vcc)
+.include $ROOT/bench/vce_nodes.sp
 option method=gear
 tran $&max_step $&settle_end 0 $&max_step uic
 
@@ -33,22 +28,12 @@ let icc_ma = -supply_amps*1e3
 let power_mw = supply_watts*1e3
 
 * Collector-emitter voltages after settling
-let vce_all = max(v(xdut.c1) - v(xdut.e1), v(xdut.c2) - v(xdut.e2))
-let vce_all = max(vce_all, v(xdut.xcore.xamp.d1) - v(xdut.xcore.xamp.d2))
-let vce_all = max(vce_all, v(xdut.xcore.xamp.d2))
-let unit = 1
-while unit <= 16
-  let vce_all = max(vce_all, v(xdut.xcore.bias) - v(xdut.xcore.xmirror.e{$&unit}))
-  let unit = unit + 1
-end
-let vce_q1 = v(xdut.c1) - v(xdut.e1)
-let vce_q2 = v(xdut.c2) - v(xdut.e2)
+.include $ROOT/bench/vce.sp
+let vce_q1 = v(c1) - v(e1)
+let vce_q2 = v(c2) - v(e2)
 meas tran vce1_v avg vce_q1 from=$&settle_begin to=$&settle_end
 meas tran vce2_v avg vce_q2 from=$&settle_begin to=$&settle_end
 meas tran vce_max_v max vce_all from=$&settle_begin to=$&settle_end
-
-* Peak while the bias starts, for the record
-meas tran vce_powerup_v max vce_all from=0 to=$&settle_begin
 
 print icc_ma power_mw
 .endc

@@ -1,11 +1,14 @@
 * LNA production trim
 
 * Target supply current
-let trim_target = 8.0e-3
+let trim_target = 8.5e-3
 
 * Code sweep timing
-let trim_start = 1u
-let trim_step = 300n
+* A code change kicks the DAC's filtered gate node through the switched sinks,
+* and the kick dies away with the filter's 550 ns. Steps of 1.5 us read the
+* current within about 0.15 %, and the bias has settled 5 us after power-up.
+let trim_start = 5u
+let trim_step = 1.5u
 let trim_stop = trim_start + 16*trim_step
 let trim_max_step = trim_step/40
 

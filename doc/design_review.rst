@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of this amplifier was reviewed before any circuit was drawn, by reading it against the requirements with hand calculations from the npn13G2 model card and the kit's corner libraries. A second reading of the plan found four more cases. Each case below gives the failing case as it stood in the plan, its severity, the fix or the reason for none, and the test or run of this project that covers it. A case marked open has no fix yet and stands on the pending list of the sign-off.
+The plan of this amplifier was reviewed before any circuit was drawn, by reading it against the requirements with hand calculations from the npn13G2 model card and the kit's corner libraries. A second reading of the plan found four more cases. The first cut was then reviewed from its netlists, benches and sign-off run, with short simulations at slow_hot, and its findings are in the second table. Each case below gives the failing case as it stood in the plan, its severity, the fix or the reason for none, and the test or run of this project that covers it. A case marked open has no fix yet and stands on the pending list of the sign-off.
 
 Findings
 --------
@@ -73,7 +73,7 @@ Findings
    * - 12
      - Stability was judged with coils whose Q is 4.8 at the interstage loop resonance, lossier than the specified 7, so a design that needed the extra loss would pass.
      - moderate
-     - The S-parameter bench sweeps a second time with every coil's Q of 7 placed at the loop resonance, and mu_min is the lower of the two sweeps. The resonance lies at 12.85 GHz at tt, found on the schematic as the peak of Q2's base-emitter voltage for a current driven into Q1's collector.
+     - The S-parameter bench sweeps again with every coil's Q of 7 placed at the loop resonance, and mu_min is the lowest of the sweeps. The resonance lies at 12.4 GHz at tt on the extracted core (11.9 GHz at slow_hot, 13.1 GHz at fast_cold), found as the peak of Q2's base-emitter voltage for a current driven into Q1's collector.
      - Row mu_min at every corner. The bench prints both sweeps' least mu.
 
 Smaller findings
@@ -91,3 +91,48 @@ Smaller findings
      - Cby is 20 pF.
    * - The VCE1 floor left out the Q2 base-current drop of a resistive divider.
      - The diode stack replaces the divider, with an rppd in the stack that lifts VCE1 to 0.85 V (supply bench at tt, schematic). The supply bench prints VCE1 and VCE2.
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - No.
+     - Failing case in the first cut
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 13
+     - Cin's bottom plate on Q1's base (finding 9 in Design review of the architecture, Review of the first cut). The Metal5 plate of the two Cin units (14.2 pF) put about 85 fF from b1 to ground. At slow_hot with iref_scale 1.2 it took S11 from -8.64 to -7.27 dB and the noise figure from 5.70 to 5.89 dB.
+     - serious
+     - Cin is two 63 um units with the plate on lg, and C_G and Cout have their plates on g2 and pk. The drawn array keeps b1 to c1 at 1.3 fF and c1 to e1 at 9 fF. The mirror was cut to 8 Q_B units and the target raised to 8.5 mA, so that Q1 runs at about 6.4 mA, and the ladder and interstage were centred again on the extracted core with the route resistance of the drawn core counted. The aim of S11 at -9.5 dB and a noise figure of 5.4 dB before drawing was not reached (see the README, Results).
+     - Rows s11_max and nf_max on the extracted core at every corner.
+   * - 14
+     - VCE2 above 1.5 V with the bias partly on (finding 10 of the same section). VB2 came from VCC at every bias, so VCE2 reached 1.58 V in a sweep of IREF at 85 C and 2.6 V, and 1.72 V in the 100 ns power-up.
+     - serious
+     - One fold unit feeds a 3:2 NMOS mirror that pulls about 47 uA from the stack node in step with the bias, a 52 kohm bleed holds Q2's emitter with no bias, and a 150 kohm, 2.4 pF filter on the DAC's sink gates brings the bias on with a time constant of about 550 ns, so Q2's base follows the interstage node.
+     - Row vce_bias: a sweep of the reference from zero to 1.2 times its setting and two power-ups (reference with VCC, and 1 us late), at 2.6 V, -20 and 85 C and both reference extremes, at every corner.
+
+Smaller findings of the first cut
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Fix and what covers it
+   * - A sweep of the coils' frequency also scaled each coil's DC resistance, so Q1 ran 10 to 15 % low in the loop-resonance sweep.
+     - The coil keeps its DC resistance at the 5.73 GHz value and sets its Q with the parallel resistor. tests/test_coil.py checks a Q of 7.0 at the chosen frequency and a DC resistance that does not move.
+   * - The coil's Q is 5.9 at the band edges, and that loss flatters S11 and mu.
+     - The S-parameter bench sweeps four times, with the Q of 7 at 5.73 GHz, 3.1 GHz, 10.6 GHz and the loop resonance, and every in-band figure and mu is the worst of the four.
+   * - Magic extracts no inductance, so the emitter strap and ground return were missing from Ls.
+     - Their inductance is estimated by formula from the drawn dimensions and placed in series with the Ls coil in lna_coils (netlist/lna_top.sp gives the formula and the dimensions).
+   * - The pin loads in lna_top stand for routes outside the core.
+     - They stay, and the routes inside the core come from its extraction.
+   * - The sign-off extracts no wire resistance. In the first drawing a 2 by 2 via stack (about 5 ohm with the kit's extraction rules) stood in series with Q1's base, and Q2's base was tapped at one end of its Metal1 bar; with them the noise figure at slow_hot was 6.10 dB.
+     - The b1 link is a field of 160 vias a level, Q2's base is tapped every second finger and its emitter has twice the vias. The resistance left in the b1, e1 and b2 routes is estimated from the drawn core and placed in lna_coils (netlist/lna_top.sp gives each sum). Rows nf_max, s11_max and s21_min at every corner include it. Magic's resistance extraction can't stand in, because it lands the 32 Q1 bases on one node at R_B1's head; that item is on the pending list.
+   * - The macro had no VCC decoupling and every bench drove VCC from an ideal source.
+     - The core has 10 pF of MIM from VCC to GND, and every bench feeds VCC through 1 nH, 0.1 ohm and an 80 fF pad. Rows mu_min and function are measured with it.

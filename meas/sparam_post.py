@@ -11,7 +11,11 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 from band import BAND, MeasurementError, inside  # noqa: E402
 
 STABILITY_SPAN = (0.1e9, 20e9)
-RUNS = {"nominal": "sparam_nominal.s2p", "loop": "sparam_loop.s2p"}
+# Coil settings of the bench's sweeps: as drawn, then each coil's Q of 7 placed
+# at either band edge and at the interstage loop resonance
+RUNS = {"nominal": "sparam_nominal.s2p", "band_low": "sparam_band_low.s2p",
+        "band_high": "sparam_band_high.s2p", "loop": "sparam_loop.s2p"}
+WORST = {"s21_min_db": min, "ripple_db": max, "s11_max_db": max}
 
 
 def check_touchstone(path):
@@ -67,6 +71,16 @@ def band_figures(network, band=BAND):
     return {"s21_min_db": s21_db.min(), "ripple_db": s21_db.max() - s21_db.min(), "s11_max_db": s11_db.max()}
 
 
+def worst_band_figures(networks):
+    """Each in-band figure at its worst over every run, and the run where it falls."""
+    per_run = {name: band_figures(network) for name, network in networks.items()}
+    result, where = {}, {}
+    for figure, pick in WORST.items():
+        where[figure] = pick(per_run, key=lambda name: per_run[name][figure])
+        result[figure] = per_run[where[figure]][figure]
+    return result, where
+
+
 def least_mu(network, span=STABILITY_SPAN):
     """The least mu over the span and the frequency where it falls."""
     points = inside(network.f, *span)
@@ -90,10 +104,12 @@ def main(folder):
     print(f"sparam_post: reading {', '.join(RUNS.values())} in {folder}")
     networks = {name: load(folder / file) for name, file in RUNS.items()}
 
-    # In-band figures with the coils as drawn
-    figures = band_figures(networks["nominal"])
+    # In-band figures over every coil setting
+    figures, where = worst_band_figures(networks)
+    for figure, run in where.items():
+        print(f"sparam_post: {figure} is worst in the {run} run")
 
-    # Stability over both coil settings
+    # Stability over every coil setting
     stability, worst, frequency = stability_figures(networks)
     figures |= stability
     print(f"sparam_post: mu is least in the {worst} run at {frequency / 1e9:.2f} GHz")

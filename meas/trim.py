@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP_FILES = [ROOT / "netlist" / "coil.sp", ROOT / "netlist" / "lna_top.sp"]
 FIXTURE = ROOT / "bench" / "fixture.sp"
 TRIM_CODE = ROOT / "bench" / "trim.sp"
-SETTLE_BEGIN, SETTLE_END = "1.5u", "2u"
+SETTLE_BEGIN, SETTLE_END = "5.5u", "6u"
 
 MEASUREMENT = f"""
 * Supply current at the corner

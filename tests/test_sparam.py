@@ -81,13 +81,33 @@ def test_least_mu_in_both_orders(order):
     assert where == (FREQUENCY[0] if order == 1 else FREQUENCY[-1])
 
 
-@pytest.mark.parametrize("lower", ["nominal", "loop"])
-def test_lower_of_the_two_coil_runs(lower):
-    runs = {name: network(two_port(FREQUENCY, s21=0.5, s12=0.5 if name == lower else 0.4)) for name in ("nominal", "loop")}
+RUNS = ["nominal", "band_low", "band_high", "loop"]
+
+
+@pytest.mark.parametrize("lower", RUNS)
+def test_least_mu_over_every_coil_run(lower):
+    runs = {name: network(two_port(FREQUENCY, s21=0.5, s12=0.5 if name == lower else 0.4)) for name in RUNS}
     result, worst, _ = sparam_post.stability_figures(runs)
     assert worst == lower
     assert result["mu_min"] == pytest.approx(result[f"mu_min_{lower}"])
     assert result["mu_min"] < min(value for name, value in result.items() if name != "mu_min" and not name.endswith(lower))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_band_figures_over_every_coil_run(order):
+    # Each run is worst in one figure, and the order of the runs is reversed once
+    s11_db = dict(zip(RUNS, [-12.0, -8.5, -11.0, -10.0]))
+    s21_db = dict(zip(RUNS, [14.0, 15.0, 11.5, 13.0]))
+    tilt_db = dict(zip(RUNS, [1.0, 0.5, 0.2, 2.5]))
+    runs = {}
+    for name in RUNS[::order]:
+        gain = s21_db[name] + tilt_db[name] * np.linspace(0, 1, FREQUENCY.size)
+        runs[name] = network(two_port(FREQUENCY, s11=10 ** (s11_db[name] / 20), s21=10 ** (gain / 20)))
+    result, where = sparam_post.worst_band_figures(runs)
+    ramp = np.linspace(0, 1, FREQUENCY.size)[(FREQUENCY >= 3.1e9 - 1) & (FREQUENCY <= 10.6e9 + 1)]
+    assert result["s11_max_db"] == pytest.approx(-8.5, abs=1e-9) and where["s11_max_db"] == "band_low"
+    assert result["s21_min_db"] == pytest.approx(11.5 + 0.2 * ramp[0], abs=1e-9) and where["s21_min_db"] == "band_high"
+    assert result["ripple_db"] == pytest.approx(2.5 * np.ptp(ramp), abs=1e-9) and where["ripple_db"] == "loop"
 
 
 # Bad input
@@ -121,6 +141,15 @@ def test_short_sweep_fails(tmp_path):
     path = write_touchstone(tmp_path / "short.s2p", short, two_port(short, s21=5.0))
     with pytest.raises(MeasurementError, match="does not cover"):
         sparam_post.least_mu(sparam_post.load(path))
+
+
+def test_post_script_fails_with_one_run_missing(tmp_path):
+    for name in RUNS[:-1]:
+        write_touchstone(tmp_path / f"sparam_{name}.s2p", FREQUENCY, two_port(FREQUENCY, s21=5.0))
+    done = subprocess.run([sys.executable, str(ROOT / "meas" / "sparam_post.py"), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "sparam_loop.s2p" in done.stderr
+    assert "mu_min =" not in done.stdout
 
 
 def test_post_script_exits_nonzero_without_data(tmp_path):

@@ -2,7 +2,7 @@
 
 This is a hard-macro ultra-wideband low-noise amplifier for 3.1 to 10.6 GHz on IHP SG13G2, built from npn13G2 HBTs, for the receive path of a sensor-node chip. It is a two-stage current-reuse amplifier with a second-order Chebyshev ladder at its input, after the seed paper (Design and analysis of a UWB low-noise amplifier in the 0.18 um CMOS process, sections 2 and 3). A 4-bit current DAC sets its bias, and a production trim at 27 C picks the code whose supply current is nearest the target. You can use its benches in place of an ideal gain block in a receiver study: they give the real gain roll-off, input match, noise and the spread of bias current over process, supply, temperature and reference current.
 
-The first cut is built and simulated as schematics. The core is not drawn yet, so every figure below comes from the schematic of lna_core with estimated wire loads and lumped coils, not from an extracted layout.
+The core is drawn from the kit's PCells by one script (layout/lna_core.py), passes DRC and LVS, and every transistor row below is measured on its extracted netlist inside the lumped coils. The timed model, the trim register and its flow are not built yet; they stand in signoff/pending.
 
 ## Block diagram
 
@@ -28,59 +28,88 @@ RFIN --+--- Lg --- lg --- Cin --- Q1 base b1 (Cp to Q1 emitter)
        |
       GND
 
-IREF --- lna_dac (TRIM[3:0], 17 + code units) --- PMOS fold x9.25 --- lna_mirror (16 Q_B units) --- R_B1 --- b1
-VCC ---- rppd --- Rstack --- two npn13G2 diodes --- R_B2 --- b2
+IREF --- lna_dac (TRIM[3:0], 17 + code units) --- PMOS fold x23/4 --- lna_mirror (8 Q_B units) --- R_B1 --- b1
+VCC ---- Rfeed --- stack --- Rstack --- two npn13G2 diodes --- GND
+                   stack --- R_B2 --- b2
+                   stack --- lna_dac stack sink (about 47 uA at full bias, filtered with the bias)
+e2 ----- R_bleed (52 kohm) --- GND
 ```
 
-Q1's collector current flows through L_LD1 into Q2's emitter, so both stages share one current. In band the reactance of L_LD1 is Q1's load, and its voltage drives Q2's base through L_G2 and C_G, which resonate near 5.8 GHz. Q2's rsil load is series-peaked by L_LD2 with Cpk. The six coils (L2, Lg, Ls, L_LD1, L_G2, L_LD2) sit outside the core as lumped models with a Q of 7 at 5.73 GHz. Lower-case names are core pins where a coil joins.
+Q1's collector current flows through L_LD1 into Q2's emitter, so both stages share one current. In band the reactance of L_LD1 is Q1's load, and its voltage drives Q2's base through L_G2 and C_G, which resonate near 5.8 GHz. Q2's rsil load is series-peaked by L_LD2 with Cpk. The six coils (L2, Lg, Ls, L_LD1, L_G2, L_LD2) sit outside the core in lna_coils as lumped models with a Q of 7, together with the inductance of the drawn emitter strap and ground return and the resistance of the drawn routes to Q1's base and emitter and Q2's base (see Extraction). Lower-case names are core pins where a coil joins.
 
 ## Results
 
-Every figure comes from the whole sign-off run, `signoff run signoff/lna.toml`, on the schematic (no layout is extracted yet). The figure at tt is the worse of the two reference settings (iref_scale 0.8 and 1.2) where the row runs at both. The worst corner is the worst value over all five corners and every condition of the row.
+Every figure below comes from the whole sign-off run of signoff/lna.toml (`signoff run signoff/lna.toml`, in `make check`), which simulates every row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The figure at tt is the worse of the two reference settings (iref_scale 0.8 and 1.2) where the row runs at both. The worst is over all five corners and every condition of the row.
 
-| Row | Limit | At tt | Worst measured | Status |
-|---|---|---|---|---|
-| S21, least in band | at least 10 dB | 15.03 dB | 11.68 dB, slow_hot | met on the schematic |
-| S21 ripple in band | at most 3.5 dB | 1.64 dB | 2.24 dB, fast_cold | met on the schematic |
-| Noise figure, worst in band (290 K source) | at most 6 dB | 4.21 dB | 5.70 dB, slow_hot | met on the schematic |
-| S11, worst in band | at most -8 dB | -9.44 dB | -8.14 dB, fast_hot | met on the schematic |
-| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.381 | 1.305, slow_cold | met on the schematic |
-| Supply current after trim, error from target | at most 5 % | 0.41 % | 1.61 %, slow_hot at 85 C | met on the schematic |
-| Same, ten fixed-seed mismatch samples | at most 5 % | 2.09 % | 2.09 %, tt at 85 C | met on the schematic |
-| Same, mismatch at iref_scale 0.8 and 1.2 (own row) | at most 5 % | not run at tt | 3.04 %, fast_cold at -20 C | met on the schematic |
-| Power from VCC after trim | at most 22 mW (tt only) | 19.97 mW | 19.97 mW, tt | met on the schematic |
-| Largest HBT VCE at 2.6 V | at most 1.5 V | 1.30 V | 1.37 V, slow_hot models at 85 C | met on the schematic |
-| Transient gain at 6 GHz, tt | at least 10 dB | 16.64 dB | 16.64 dB, tt | met on the schematic |
-| Transient gain at 6 GHz | at least 10 dB | 16.62 dB | 13.12 dB, slow_hot | met on the schematic |
-| Noise figure, band average (stretch) | at most 4.5 dB | 3.06 dB | 4.34 dB, slow_hot | met on the schematic |
-| S11, worst in band (stretch) | at most -10 dB | -9.44 dB | -8.14 dB, fast_hot | missed |
-| Model gain against the transistors | at most 1 dB | | | not built |
-| Trim logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | | | not built |
+| Row | Limit | At tt | Worst measured | Source | Status |
+|---|---|---|---|---|---|
+| S21, least in band | at least 10 dB | 14.00 dB | 10.75 dB, slow_hot | extracted core | met |
+| S21 ripple in band | at most 3.5 dB | 2.16 dB | 2.39 dB, fast_cold | extracted core | met |
+| Noise figure, worst in band (290 K source) | at most 6 dB | 4.49 dB | 5.89 dB, slow_hot | extracted core | met |
+| S11, worst in band | at most -8 dB | -8.26 dB | -8.10 dB, slow_cold | extracted core | met |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.306 | 1.239, slow_cold | extracted core | met |
+| Supply current after trim, error from target | at most 5 % | 2.70 % | 2.70 %, tt at -20 C, iref_scale 1.2 | extracted core | met |
+| Same, ten fixed-seed mismatch samples | at most 5 % | 2.32 % | 2.32 %, tt at -20 C | extracted core | met |
+| Same, mismatch at iref_scale 0.8 and 1.2 (own row) | at most 5 % | not run at tt | 2.98 %, fast_cold at -20 C | extracted core | met |
+| Power from VCC after trim | at most 22 mW (tt only) | 21.76 mW | 21.76 mW, tt | extracted core | met |
+| Largest HBT VCE at 2.6 V, settled | at most 1.5 V | 1.17 V | 1.26 V, slow_hot models at -20 C | extracted core | met |
+| Largest HBT VCE at 2.6 V, bias from zero to 1.2 times and power-up (own row vce_bias) | at most 1.5 V | 1.40 V | 1.40 V, tt at -20 C | extracted core | met |
+| Transient gain at 6 GHz, tt | at least 10 dB | 15.20 dB | 15.20 dB, tt | extracted core | met |
+| Transient gain at 6 GHz | at least 10 dB | 15.14 dB | 11.82 dB, slow_hot | extracted core | met |
+| Noise figure, band average (stretch) | at most 4.5 dB | 3.42 dB | 4.68 dB, slow_hot | extracted core | missed |
+| S11, worst in band (stretch) | at most -10 dB | -8.26 dB | -8.10 dB, slow_cold | extracted core | missed |
+| Model gain against the transistors | at most 1 dB | | | | not built |
+| Trim logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | | | | not built |
 
-The specification binds every row on the extracted core. The rows above are met on the schematic only, and the run's verdict is SIGNOFF OPEN, because the model, the trim logic and the layout are not built yet. The open items are listed in `signoff/pending`, which CI prints.
+The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 161 devices and 17 ports, 1513 fF of extracted wiring, the transient gain at 6 GHz on the extraction (11.82 dB worst, slow_hot), and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF OPEN, because the model, the trim logic and its flow are not built yet; the open items are listed in `signoff/pending`, which CI prints.
+
+In the run, the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, a slow part at 0.8 times IREF to code 13 and a fast part at 1.2 times to code 2. The current then drifts by at most 0.50 % from 27 C to either end of the temperature range.
+
+Margins are thin: 0.11 dB of noise figure at slow_hot and 0.10 dB of S11 at slow_cold. A design aim before drawing was S11 of -9.5 dB or less and a noise figure of 5.4 dB or less at every corner; it was not reached. With the coils' Q fixed at 7, a smaller Cp buys noise figure at the cost of S11 almost one for one (runs of `signoff sim signoff/lna.toml noise` and `sparam` at slow_hot on the extracted core, with a target of 8.7 mA: Cp of 16.6 against 17.2 um moved the noise figure by -0.21 dB and S11 by +0.25 dB), so the sign-off figures sit on that frontier, with the route resistance estimated on the high side (see Extraction).
+
+The crossings of the ranges that are not corners (slow HBTs with fast passives and the reverse, at both temperature and supply ends) were run once outside CI and are recorded in doc/crossings.md. Every block works there, but S11 misses -8 dB with slow HBTs and fast passives, by up to 0.54 dB (-7.46 dB at 85 C and 2.4 V); that miss stands in signoff/pending with the seven changes tried.
 
 ![S-parameters and mu at tt](doc/s_parameters_tt.png)
 
 ![Noise figure at tt](doc/noise_figure_tt.png)
+
+## Layout
+
+![The drawn core](doc/lna_core.png)
+
+The core is 456.6 by 191.4 um (87,391 um2 of drawn area in the sign-off's figure lna_core.area_um2). layout/lna_core.py places the kit's PCells for every device of lna_core and joins them with straight straps on named metals, with no router; `make layout` writes build/gds/lna_core.gds, which is never committed. Every port is labelled on metal in the top cell with lna_core's port names.
+
+- Q1 and Q_B share one array of 4 rows of 12 units, each row dummy, Q1, Q1, Q_B, Q1, Q1, Q1, Q1, Q_B, Q1, Q1, dummy, all in one orientation, so that the mirror sits among the units it copies and at their temperature. Each R_EB lies just above its Q_B.
+- The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 input and 23 output units are interleaved in one row.
+- Q1's emitters rise to a TopMetal2 sheet that runs to the e1 pin, and the gnd pin's TopMetal1 sheet runs down to the Cby plates. The b1 straps run on Metal3 between the rows, away from the c1 straps on Metal2, so that b1 to c1 is about 1.4 fF on the extraction.
+- Cin (two 63 um units) sits under the array with its bottom plate on lg, so that its plate's capacitance to substrate loads lg rather than Q1's base; C_G and Cout turn their bottom plates to g2 and pk in the same way.
+
+## Extraction
+
+The sign-off extracts the drawn core with Magic and simulates the extracted netlist, with wire capacitance and no wire resistance (the sign-off's default, parasitics "c"). Magic extracts no inductance either.
+
+- Strap inductance. The e1 sheet and the ground return from Cby to the gnd pin add about 21 pH to Ls, estimated from their drawn size and placed in series with the Ls coil in lna_coils.
+- Route resistance. The routes that stand in series with the signal were estimated from the drawn core with the kit's Magic extraction rules (Metal2 to Metal5 0.088 ohm/sq, TopMetal2 0.011 ohm/sq, 9 ohm for each Via1 to Via4, 2.2 ohm for each TopVia1, 1.1 ohm for each TopVia2) and placed in lna_coils: 1.35 ohm from Cin to the Q1 bases, 0.2 ohm from the Q1 emitters to the e1 pin and 2.1 ohm from the b2 pin to Q2's base. The kit's settings for the digital flow give vias about a quarter of that resistance, so these estimates are on the high side. Not counted: about 0.5 ohm from Q2's emitter to Cby, which degenerates Q2, and the collector routes of Q1 and Q2, which stand in series with a current source.
+- Magic's resistance extraction (parasitics "rc") was tried and can't stand in: it does not see the npn13G2 terminals, and the 32 Q1 bases landed on one node at R_B1's head, 19 ohm from Cin through the bias feed, which read as a noise figure of 8.3 dB. This stands as an open item in signoff/pending.
 
 ## Getting started
 
 The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
-- ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`.
+- ngspice 45, Magic and Netgen (which the sign-off uses for extraction and LVS), KLayout's Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. The layout script runs under `$PYTHON_EXE`, or under python3 when that has the klayout module.
 - Python 3 with the packages in `requirements.txt`, which both commands below install.
 
 Two commands do all the set-up:
 
 ```
-make tt       # simulates every bench at the typical corner and prints its rows
-make check    # runs the tests and the whole sign-off, as CI does (.ci/run)
+make tt       # draws the core, simulates every bench at the typical corner and prints its rows
+make check    # runs the tests and the whole sign-off of both configurations, as CI does (.ci/run)
 ```
 
-`make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the two curves above from typical-corner runs.
+`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the two curves above from typical-corner runs. `make crossings` runs every bench once at each crossing of the specification's ranges that is not a corner (about 40 minutes; not part of CI, see doc/crossings.md).
 
-On 8 cores the whole CI run (`.ci/run` on a clean clone: the tests, then the whole sign-off) took 8 min 18 s, of which the tests took 15 s.
+There are two sign-off configurations. signoff/lna.toml holds every row of the specification and runs each on the extracted core. signoff/lna_core.toml judges the drawn core itself (DRC, LVS, extraction) with the function row on its extraction, and plants a layout fault (Q2's base and emitter swapped in the script) that LVS must catch.
 
 ## Pins
 
@@ -88,7 +117,7 @@ On 8 cores the whole CI run (`.ci/run` on a clean clone: the tests, then the who
 |---|---|---|---|
 | RFIN | input | 0 V DC | RF input, 50 ohm, DC-grounded through L2 |
 | RFOUT | output | 0 V DC | RF output, AC-coupled through Cout, drives 50 ohm and the mixer input |
-| VCC | supply | 2.4 to 2.6 V | amplifier supply, ramped in 1 us or more |
+| VCC | supply | 2.4 to 2.6 V | amplifier supply |
 | GND | supply | 0 V | ground and substrate |
 | IREF | input | about 1.1 V | reference current, 25 uA nominal, sourced into the pin, 20 % either way |
 | TRIM[3:0] | input | 0 V or VDDD (1.08 to 1.32 V) | DAC code, static CMOS levels |
@@ -97,24 +126,27 @@ The IREF pin sits at the gate voltage of an hv NMOS diode, 1.04 to 1.15 V over t
 
 ## Bias and trim
 
-The DAC output is proportional to 17 + code, so code 15 gives 1.88 times code 0 and one step is 4.3 % of the nominal setting. The PMOS fold multiplies it by 9.25 into the mirror, whose 16 Q_B units run at the density of Q1's 32 units. The supply current target is 8.0 mA. By design it divides into about 5.1 mA in the Q1 and Q2 stack, 2.55 mA in Q_B, 0.27 mA in the fold and 0.1 mA in the Q2 base stack.
+The DAC output is proportional to 17 + code, so code 15 gives 1.88 times code 0 and one step is 4.3 % of the nominal setting. The PMOS fold multiplies it by 23/4 into the mirror, whose 8 Q_B units (a quarter of Q1's 32) run at Q1's current density. The supply current target is 8.5 mA. By design about 6.4 mA of it runs in the Q1 and Q2 stack and 1.6 mA in Q_B, and the rest in the fold, the DAC and the Q2 base stack.
 
-The trim works as production does. At 27 C and VCC = 2.5 V it powers the amplifier up, steps TRIM through the 16 codes every 300 ns, averages the supply current over the second half of each step and keeps the code nearest the target. It then holds that code at the corner's supply and temperature. If the target lies outside the currents of codes 0 and 15, it says so and keeps the end code. In the sign-off run, the typical corner trims to code 12, 6 and 2 for iref_scale 0.8, 1.0 and 1.2, a slow part at 0.8 times IREF to code 12 and a fast part at 1.2 times to code 2. The current then drifts by at most 0.34 % from 27 C to either end of the temperature range.
+The trim works as production does. At 27 C and VCC = 2.5 V it powers the amplifier up, waits 5 us for the bias, steps TRIM through the 16 codes every 1.5 us, averages the supply current over the second half of each step and keeps the code nearest the target. The steps are long because a code change kicks the DAC's filtered gate node (see below) and the kick dies away with its 550 ns. It then holds that code at the corner's supply and temperature. If the target lies outside the currents of codes 0 and 15, it says so and keeps the end code.
 
-## Operating limits
+## Supply, power-up and partial bias
 
-VCC must ramp in 1 us or more. With the benches' 100 ns ramp, VCE2 peaks at 1.72 V for about 100 ns before the bias current flows (supply bench, slow_hot models at 85 C and 2.6 V), above the 1.5 V of the specification. With a 1 us ramp it stays at 1.37 V. The row vce_max judges the settled bias.
+VCC reaches the core through the fixture's bond wire (1 nH, 0.1 ohm) and an 80 fF pad, and the core holds 10 pF of MIM from VCC to GND, which resonates with the bond wire near 1.6 GHz, below the band. Every bench ramps VCC in 100 ns.
+
+Q2's base stack is fed from VCC, so it is on before the bias. To keep VCE2 within 1.5 V while the bias is only partly on, the DAC sinks about 47 uA from the stack node in step with the bias, a 52 kohm bleed holds Q2's emitter when there is no bias, and the DAC's sink gates follow the reference through a 150 kohm, 2.4 pF filter, so that the bias comes on in about 550 ns and Q2's base follows the interstage node. The row vce_bias holds the largest VCE of any HBT at 2.6 V, -20 and 85 C, both reference extremes and every corner, over a sweep of IREF from zero to 1.2 times its setting and two power-ups, with IREF arriving together with VCC and 1 us after it (headroom bench). No ramp time is required of the supply.
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| lna_top | netlist/lna_top.sp | lna_core, six coils, estimated wire loads |
+| lna_top | netlist/lna_top.sp | lna_coils and lna_core together, for a receiver study |
+| lna_coils | netlist/lna_top.sp | six coils, strap inductance, estimated route resistance, pin loads for routes outside the core |
 | lna_core | netlist/lna_core.sp | lna_amp, lna_mirror and lna_dac wired together (the cell that is signed off) |
 | lna_amp | netlist/lna_amp.sp | Q1 units, Q2, ladder and coupling MIMs, load, peaking, Q2 base stack |
 | lna_mirror | netlist/lna_mirror.sp | Q_B units, R_EB, R_B0, R_B1, bias decoupling |
-| lna_dac | netlist/lna_dac.sp | hv NMOS reference and sinks, lv switches, hv PMOS fold |
-| coil | netlist/coil.sp | lumped coil with a Q of 7 at a chosen frequency |
+| lna_dac | netlist/lna_dac.sp | hv NMOS reference and sinks, lv switches, hv PMOS fold, gate filter, stack sink |
+| coil | netlist/coil.sp | lumped coil with a Q of 7 at a chosen frequency and a fixed DC resistance |
 | lna_ctrl | (not built) | trim register with a reset value from the chip's trim store |
 | lna_model | (not built) | timed real-number model |
 
@@ -124,17 +156,20 @@ The trim register is not built yet. It must load its reset value from a 4-bit in
 
 | Bench | Kind | Figures |
 |---|---|---|
-| sparam | deck, .sp 0.1 to 20 GHz twice (coils' Q of 7 at 5.73 GHz and at the 12.85 GHz loop resonance), mu from the touchstone files with scikit-rf | s21_min_db, ripple_db, s11_max_db, mu_min |
+| sparam | deck, .sp 0.1 to 20 GHz four times, with the coils' Q of 7 at 5.73 GHz, 3.1 GHz, 10.6 GHz and the loop resonance (12.4 GHz at tt), mu from the touchstone files with scikit-rf; every figure is the worst of the four | s21_min_db, ripple_db, s11_max_db, mu_min |
 | noise | deck, .noise with the source at 290 K through dtemp, load and mixer stand-in left out | nf_max_db, nf_avg_db |
 | supply | deck, transient power-up, current and VCE after settling | power_mw, vce_max_v |
+| headroom | deck, IREF swept from zero to 1.2 times its setting, and power-ups with IREF arriving with VCC and 1 us later | vce_sweep_v, vce_powerup_v, vce_bias_max_v |
 | trim | command `python3 meas/trim.py`, the production trim | trim_err_pct, trim_code, trim_drift_pct |
 | function | deck, transient power-up, trim, then a -40 dBm 6 GHz tone from 50 ohm | tran_gain_db |
 
-Every bench that biases the amplifier runs the shared trim of `bench/trim.sp` first. The trim pins are driven through sg13g2_buf_1 cells on VDDD, IREF comes from a current source with 1 Mohm and 1 pF across it, and RFOUT is loaded with 50 ohm and a copy of Q2 on its own supply. At tt the S-parameter bench also prints gm' of Q1 and Q2 and Ct from the operating point.
+Every bench that biases the amplifier runs the shared trim of `bench/trim.sp` first. Each instantiates the extracted lna_core and lna_coils (bench/fixture.sp). VCC comes through the bond wire and pad, the trim pins are driven through sg13g2_buf_1 cells on VDDD, IREF comes from a current source with 1 Mohm and 1 pF across it, and RFOUT is loaded with 50 ohm and a copy of Q2 on its own supply.
 
-The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), and the trim's choice of code on a stand-in with a known current per code.
+The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), the trim's choice of code on a stand-in with a known current per code, and the coil model's Q of 7.0 at its chosen frequency with a DC resistance that does not move with it.
 
 ## Documents
 
 - doc/design_review.rst: the cases found in the plan, their fixes and what covers them.
 - doc/failures.md: each design failure met on the way, with its cause and fix.
+- doc/crossings.md: the crossing runs outside CI, with their commands and figures.
+- doc/lna_core.png: the drawn core, made by doc/plot_layout.py (`make layout-png`).

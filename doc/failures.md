@@ -43,3 +43,23 @@ Each failure met while building the first cut, with its cause and the fix that i
 **The mixer stand-in drew 5.71 mA against Q2's 5.06 mA.** Its feed resistor was too short. It was lengthened so that the copy runs at Q2's current density within 10 % over the corners.
 
 **A dead supply failed without saying why.** The trim stopped ngspice with a non-zero exit, and the trim command reported only the exit code. It now reports the simulator's own error line first.
+
+## Review of the first cut and the drawn core
+
+**VCE2 of 1.58 V with the bias partly on.** VB2 came from VCC and was always on, while the R_LD drop vanished at low current, so VCE2 peaked at 1.58 V (slow models, 85 C, 2.6 V) between zero and full bias. Four stack sinks on the reference gate pulled VB2 down by about 0.2 V as the reference arrived, and a 52 kohm bleed from e2 to ground gave Q2 a defined current with no bias. The DC sweep then peaked at 1.34 V.
+
+**VCE2 of 1.71 V when the reference arrived.** With the sweep fixed, a power-up with IREF arriving 1 us after VCC still reached 1.71 V. Q1's current came on within about 50 ns and discharged Cby, and C_G dragged b2 down with c1, so Q2 stayed off while e2 fell and c2 stayed at VCC. Feeding the stack sink from one fold unit, so that VB2 follows the bias itself, did not help on its own. The sinks' gates now follow the reference diode through a 150 kohm, 2.4 pF filter (about 550 ns), so Q2's base can follow the interstage node. The largest VCE is then 1.40 V.
+
+**Trim read 1.9 % low with the gate filter.** A code change kicks the filtered gate node through the switched sinks' gate-source capacitance, and the kick died away slower than the 300 ns trim step. The trim now steps every 1.5 us and starts 5 us after power-up, and reads the current within 0.3 %.
+
+**A sweep of the coils' Q moved the bias.** The coil model scaled its series resistance with the frequency where Q = 7, so the loop-resonance sweep ran Q1 10 to 15 % below its trimmed current. The model now keeps its DC resistance at the 5.73 GHz value and sets the Q with the parallel resistor alone.
+
+**Input match lost 1.5 dB to Cin's bottom plate and the layout.** Cin's Metal5 plate put about 85 fF on b1, and the first drawing added 57 fF of route on b1, 8 fF from b1 to c1 and 30 fF from c1 to e1. The coupling from b1 to c1 adds to Q1's Miller capacitance and cost 0.5 dB of S11 on its own. Cin is now two 48.9 um units with the plate on lg, and the ladder and interstage were centred again with the extracted loads.
+
+**Noise and match would not both close with half of the supply current in the mirror.** With Q_B at half of Q1's units, 2.55 of the 8 mA ran in the mirror. Q_B is now 8 units (a quarter of Q1's), the fold has 23 output units, and the target is 8.3 mA, so Q1 runs at 6.3 mA. At slow_hot the noise figure fell from 5.65 to 5.40 dB on the schematic and S21 rose by 1.7 dB.
+
+**The noise figure rose to 6.10 dB once the wire resistance was counted.** The sign-off extracts capacitance only. With the route resistance of the drawn core estimated by hand, the noise figure at slow_hot went from 5.82 to 6.10 dB. Most of it came from a 2 by 2 via stack (about 5 ohm with the kit's 9 ohm Via3 and Via4) between Cin's plate and the b1 trunk, in series with Q1's base, and the rest from Q2's base, tapped at one end of its 7 ohm Metal1 bar. The b1 link is now a field of 160 vias a level, Q2's base is tapped every second finger, and its emitter stacks have twice the vias. Doubling the b1 row straps on Metal4 saved 0.3 ohm but added 20 fF to b1 and lost 0.28 dB of S11, so it was taken out again. The resistance that is left (1.35 ohm at b1, 0.2 ohm at e1, 2.1 ohm at b2) is placed in lna_coils, the target was raised to 8.5 mA, Cp cut to 16.9 um and the Ls coil to 0.235 nH, and R_EB resized to copy the new emitter drop.
+
+**A target of 8.7 mA took the power to 22.12 mW.** The trim lands within half a code of the target, up to 2.9 % above it at code 0, so 8.7 mA at 2.5 V left no room under 22 mW (tt, iref_scale 0.8). The target is 8.5 mA.
+
+**Magic's resistance extraction put Q1's bases at the wrong node.** With parasitics = "rc" the extractor does not see the npn13G2 terminals, and the 32 Q1 bases were joined at R_B1's head, 19 ohm from Cin through the bias feed, so the noise figure read 8.3 dB. The core is signed off with capacitance only and the hand estimate of the route resistance (see the README, Extraction).
