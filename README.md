@@ -89,7 +89,7 @@ The core is 456.6 by 191.4 um (87,391 um2 of drawn area in the sign-off's figure
 The sign-off extracts the drawn core with Magic and simulates the extracted netlist, with wire capacitance and no wire resistance (the sign-off's default, parasitics "c"). Magic extracts no inductance either.
 
 - Strap inductance. The e1 sheet and the ground return from Cby to the gnd pin add about 21 pH to Ls, estimated from their drawn size and placed in series with the Ls coil in lna_coils.
-- Route resistance. The routes that stand in series with the signal were estimated from the drawn core with the kit's Magic extraction rules (Metal2 to Metal5 0.088 ohm/sq, TopMetal2 0.011 ohm/sq, 9 ohm for each Via1 to Via4, 2.2 ohm for each TopVia1, 1.1 ohm for each TopVia2) and placed in lna_coils: 1.35 ohm from Cin to the Q1 bases, 0.2 ohm from the Q1 emitters to the e1 pin and 2.1 ohm from the b2 pin to Q2's base. The kit's settings for the digital flow give vias about a quarter of that resistance, so these estimates are on the high side. Not counted: about 0.5 ohm from Q2's emitter to Cby, which degenerates Q2, and the collector routes of Q1 and Q2, which stand in series with a current source.
+- Route resistance. The routes that stand in series with the signal were estimated from the drawn core with the kit's Magic extraction rules (Metal2 to Metal5 0.088 ohm/sq, TopMetal2 0.011 ohm/sq, 9 ohm for each Via1 to Via4, 2.2 ohm for each TopVia1, 1.1 ohm for each TopVia2) and placed in lna_coils: 1.35 ohm from Cin to the Q1 bases, 0.2 ohm from the Q1 emitters to the e1 pin and 2.1 ohm from the b2 pin to Q2's base. The kit's settings for the digital flow give each via about a fifth of that resistance, so these estimates are on the high side. Not counted: about 0.5 ohm from Q2's emitter to Cby, which degenerates Q2, and the collector routes of Q1 and Q2, which stand in series with a current source.
 - Magic's resistance extraction (parasitics "rc") was tried and can't stand in: it does not see the npn13G2 terminals, and the 32 Q1 bases landed on one node at R_B1's head, 19 ohm from Cin through the bias feed, which read as a noise figure of 8.3 dB. This stands as an open item in signoff/pending.
 
 ## Getting started
@@ -107,9 +107,11 @@ make tt       # draws the core, simulates every bench at the typical corner and 
 make check    # runs the tests and the whole sign-off of both configurations, as CI does (.ci/run)
 ```
 
-`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the two curves above from typical-corner runs. `make crossings` runs every bench once at each crossing of the specification's ranges that is not a corner (about 40 minutes; not part of CI, see doc/crossings.md).
+`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the two curves above from typical-corner runs. `make crossings` runs every bench once at each crossing of the specification's ranges that is not a corner (about an hour; not part of CI, see doc/crossings.md).
 
 There are two sign-off configurations. signoff/lna.toml holds every row of the specification and runs each on the extracted core. signoff/lna_core.toml judges the drawn core itself (DRC, LVS, extraction) with the function row on its extraction, and plants a layout fault (Q2's base and emitter swapped in the script) that LVS must catch.
+
+On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME: the tests, the layout, then the sign-off of both configurations) took 18 min 0 s, of which the tests took 19 s.
 
 ## Pins
 

@@ -10,7 +10,7 @@ Every bench of signoff/lna.toml ran once at each crossing, on the extracted core
 signoff sim signoff/crossings/crossings.toml B --corner C --samples 0
 ```
 
-for B in sparam, noise, supply, headroom, trim and function. `make crossings` runs the same commands one after another and writes build/crossings.log (about 40 minutes); these runs were made three crossings at a time in separate copies of the project. Each figure is the worst over the row's conditions at that crossing (iref_scale 0.8 and 1.2; the trim row also -20, 27 and 85 C; vce_max and vce_bias at 2.6 V, -20 and 85 C whatever the crossing's own supply and temperature).
+for B in sparam, noise, supply, headroom, trim and function. `make crossings` runs the same commands one after another and writes build/crossings.log (about an hour); these runs were made three crossings at a time in separate copies of the project. Each figure is the worst over the row's conditions at that crossing (iref_scale 0.8 and 1.2; the trim row also -20, 27 and 85 C; vce_max and vce_bias at 2.6 V, -20 and 85 C whatever the crossing's own supply and temperature).
 
 | Crossing | S21 min (dB) | ripple (dB) | NF max (dB) | NF avg (dB) | S11 max (dB) | mu min | power (mW) | VCE settled (V) | VCE bias (V) | trim error (%) | tran gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
