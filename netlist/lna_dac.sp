@@ -96,7 +96,8 @@ xks2 stack kgate gnd gnd sg13_hv_nmos w=4u l=4u
 
 * PMOS fold output, K = 23/4
 * The 1 Mohm source resistance of IREF leaks about 4% of it at the 1.1 V pin, so
-* K is set with it to put code 6 on the 6.3 mA stack.
+* K is set with it so that the 8.5 mA target falls near the middle of the
+* range (code 7 at tt in the sign-off run).
 xpo1 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo2 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo3 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
