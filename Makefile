@@ -53,12 +53,14 @@ CROSSINGS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/crossings/crossing
 crossings: packages layout
 	@mkdir -p build
 	@rm -f build/crossings.log
-	@for corner in $(CROSSINGS); do \
+	@failed=0; for corner in $(CROSSINGS); do \
 		for bench in $(BENCHES); do \
 			echo "== signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0" | tee -a build/crossings.log; \
-			signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 2>&1 | grep -E '^row|Error|error' | tee -a build/crossings.log; \
+			signoff sim signoff/crossings/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings.run 2>&1 \
+				|| { echo "failed to run: $$bench at $$corner" | tee -a build/crossings.log; failed=1; }; \
+			grep -E '^row|Error|error' build/crossings.run | tee -a build/crossings.log; \
 		done; \
-	done
+	done; exit $$failed
 
 test: packages
 	$(PYTHON) -m pytest -q tests

@@ -38,7 +38,8 @@ xlld2 c2 ld2 coil l=0.32n fq={coil_fq} ; L_LD2, load peaking
 * Pin loads
 * Each core pin that meets a coil gets 20 fF for its route outside the core
 * and the coil's terminal, and rfin and rfout 30 fF for their longer pad
-* routes. Routes inside the core come from its extraction.
+* routes. The capacitance of the routes inside the core comes from its
+* extraction, and their resistance is estimated above.
 cwire_rfin rfin gnd 30f
 cwire_rfout rfout gnd 30f
 cwire_lg lg gnd 20f
