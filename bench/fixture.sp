@@ -35,22 +35,8 @@ ireference 0 iref dc {25u*iref_scale} pwl(0 0 {iref_delay + 1p} 0 {iref_delay + 
 rreference iref 0 1meg
 creference iref 0 1p
 
-* Trim pins
-* While trim_run is set, bit n toggles every 2^n steps, so the code counts
-* up from 0 to 15. Otherwise every source holds the level of trim_code.
+* Logic supply for the trim pins
 vvddd vddd 0 {vddd}
-vdrive0 drive0 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit0} {trim_run > 0.5 ? vddd : vddd*trim_bit0}
-+ {trim_start + trim_step} {trim_edge} {trim_edge} {trim_step - trim_edge} {2*trim_step})
-vdrive1 drive1 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit1} {trim_run > 0.5 ? vddd : vddd*trim_bit1}
-+ {trim_start + 2*trim_step} {trim_edge} {trim_edge} {2*trim_step - trim_edge} {4*trim_step})
-vdrive2 drive2 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit2} {trim_run > 0.5 ? vddd : vddd*trim_bit2}
-+ {trim_start + 4*trim_step} {trim_edge} {trim_edge} {4*trim_step - trim_edge} {8*trim_step})
-vdrive3 drive3 0 pulse({trim_run > 0.5 ? 0 : vddd*trim_bit3} {trim_run > 0.5 ? vddd : vddd*trim_bit3}
-+ {trim_start + 8*trim_step} {trim_edge} {trim_edge} {8*trim_step - trim_edge} {16*trim_step})
-xbuffer0 trim0 drive0 vddd 0 sg13g2_buf_1
-xbuffer1 trim1 drive1 vddd 0 sg13g2_buf_1
-xbuffer2 trim2 drive2 vddd 0 sg13g2_buf_1
-xbuffer3 trim3 drive3 vddd 0 sg13g2_buf_1
 
 * Mixer input on RFOUT
 * A copy of Q2 at Q2's current density, within 10% over the corners. The
@@ -62,7 +48,10 @@ xnext rfout next_supply 0 next_stage
 .subckt next_stage in supply gnd
 xcouple in base cap_cmim w=40u l=40u
 xcopy supply base gnd gnd npn13G2 Nx=8
-xreference reference reference_base gnd gnd npn13G2 Nx=1
+* The reference unit runs without self-heating. With it, its thermal node
+* went NaN at edges of the standard-cell trim register at the slow corners,
+* and the transient stopped with 'timestep too small'.
+xreference reference reference_base gnd gnd npn13G2 Nx=1 selft=0
 xfeed supply reference gnd rppd w=2u l=8.4u
 xbias_reference reference reference_base gnd rppd w=1u l=30u
 xbias_copy reference base gnd rppd w=1u l=3.75u

@@ -3,6 +3,7 @@
 .include $ROOT/netlist/coil.sp
 .include $ROOT/netlist/lna_top.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/trim_register.sp
 
 * 6 GHz tone of -40 dBm available from 50 ohm, starting after the bias settles
 * The tone stays off during the trim sweep, whose steps it would shrink.
@@ -20,12 +21,12 @@ rpace pace 0 1k
 .control
 .include $ROOT/bench/trim.sp
 
-* Power up at the corner with the code held, then apply the tone
+* Power up at the corner, reset loading the stored code, then apply the tone
 let sine = @vrf[sin]
 let tone_frequency = sine[2]
 let window_end = sine[3] + 4n
 let window_begin = window_end - 12/tone_frequency
-save v(rfout) v(rfsource)
+save v(rfout) v(rfsource) v(trim3) v(trim2) v(trim1) v(trim0)
 option method=gear
 tran 1n $&window_end 0 1n uic
 
@@ -43,6 +44,24 @@ let source_amplitude = sqrt(source_in_integral^2 + source_quadrature_integral^2)
 let output_amplitude = sqrt(output_in_integral^2 + output_quadrature_integral^2)
 let tran_gain_db = 20*log10(2*output_amplitude/source_amplitude)
 print tran_gain_db
+
+* Check that the register's pins carry the chosen code
+let logic_threshold = @vvddd[dc]/2
+meas tran pin_level0 find v(trim0) at=$&window_end
+meas tran pin_level1 find v(trim1) at=$&window_end
+meas tran pin_level2 find v(trim2) at=$&window_end
+meas tran pin_level3 find v(trim3) at=$&window_end
+let pin_high = vector(4)
+let pin_high[0] = pin_level0 gt logic_threshold
+let pin_high[1] = pin_level1 gt logic_threshold
+let pin_high[2] = pin_level2 gt logic_threshold
+let pin_high[3] = pin_level3 gt logic_threshold
+let pin_code = pin_high[0] + 2*pin_high[1] + 4*pin_high[2] + 8*pin_high[3]
+print pin_code
+if pin_code <> $trim_choice
+  echo "Error: the TRIM pins carry code $&pin_code, not the chosen code $trim_choice"
+  quit 1
+end
 .endc
 
 .end

@@ -3,6 +3,7 @@
 .include $ROOT/netlist/coil.sp
 .include $ROOT/netlist/lna_top.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/trim_pins.sp
 
 * Source at 290 K and a noiseless load
 * ngspice makes a resistor's noise at the circuit temperature even when it is

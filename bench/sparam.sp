@@ -3,6 +3,7 @@
 .include $ROOT/netlist/coil.sp
 .include $ROOT/netlist/lna_top.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/trim_pins.sp
 
 * Ports
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50

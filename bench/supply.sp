@@ -3,6 +3,7 @@
 .include $ROOT/netlist/coil.sp
 .include $ROOT/netlist/lna_top.sp
 .include $ROOT/bench/fixture.sp
+.include $ROOT/bench/trim_pins.sp
 
 * RF ends
 rsource rfin 0 r=50

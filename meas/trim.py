@@ -13,6 +13,7 @@ import ngspice  # noqa: E402
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TOP_FILES = [ROOT / "netlist" / "coil.sp", ROOT / "netlist" / "lna_top.sp"]
 FIXTURE = ROOT / "bench" / "fixture.sp"
+TRIM_PINS = ROOT / "bench" / "trim_pins.sp"
 TRIM_CODE = ROOT / "bench" / "trim.sp"
 SETTLE_BEGIN, SETTLE_END = "5.5u", "6u"
 
@@ -40,11 +41,11 @@ class TrimError(RuntimeError):
     pass
 
 
-def deck_text(header, netlist, top_files, iref_scale):
+def deck_text(header, netlist, top_files, iref_scale, measurement=MEASUREMENT):
     lines = ["* LNA production trim", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top_files]
-    lines += [f".include {FIXTURE}", "rsource rfin 0 r=50", "rload rfout 0 r=50", f".param iref_scale={iref_scale:g}"]
-    lines += [".control", f".include {TRIM_CODE}", MEASUREMENT, ".endc", ".end"]
+    lines += [f".include {FIXTURE}", f".include {TRIM_PINS}", "rsource rfin 0 r=50", "rload rfout 0 r=50", f".param iref_scale={iref_scale:g}"]
+    lines += [".control", f".include {TRIM_CODE}", measurement, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -104,7 +105,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Check the inputs
-    for path in [options.netlist, *options.top, FIXTURE, TRIM_CODE]:
+    for path in [options.netlist, *options.top, FIXTURE, TRIM_PINS, TRIM_CODE]:
         if not pathlib.Path(path).is_file():
             raise TrimError(f"missing netlist or bench file: {path}")
     iref_scale = float(os.environ.get("SIGNOFF_IREF_SCALE") or 1.0)

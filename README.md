@@ -2,7 +2,7 @@
 
 This is a hard-macro ultra-wideband low-noise amplifier for 3.1 to 10.6 GHz on IHP SG13G2, built from npn13G2 HBTs, for the receive path of a sensor-node chip. It is a two-stage current-reuse amplifier with a second-order Chebyshev ladder at its input, after the seed paper (Design and analysis of a UWB low-noise amplifier in the 0.18 um CMOS process, sections 2 and 3). A 4-bit current DAC sets its bias, and a production trim at 27 C picks the code whose supply current is nearest the target. You can use its benches in place of an ideal gain block in a receiver study: they give the real gain roll-off, input match, noise and the spread of bias current over process, supply, temperature and reference current.
 
-The core is drawn from the kit's PCells by one script (layout/lna_core.py), passes DRC and LVS, and every transistor row below is measured on its extracted netlist inside the lumped coils. The timed model, the trim register and its flow are not built yet; they stand in signoff/pending.
+The core is drawn from the kit's PCells by one script (layout/lna_core.py), passes DRC and LVS, and every transistor row is measured on its extracted netlist inside the lumped coils. A trim register on VDDD (lna_ctrl, SystemVerilog, through the stock OpenROAD flow) holds the code and loads it from the chip's trim store at reset, and a timed real-number model (lna_model) gives gain, noise and supply current against the code for system studies. The datasheet, doc/datasheet.md, gives every figure, the curves at the five corners, the trim procedure and yield, IIP3 and the model.
 
 ## Block diagram
 
@@ -39,39 +39,32 @@ Q1's collector current flows through L_LD1 into Q2's emitter, so both stages sha
 
 ## Results
 
-Every figure below comes from the whole sign-off run of signoff/lna.toml (`signoff run signoff/lna.toml`, in `make check`), which simulates every row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The figure at tt is the worse of the two reference settings (iref_scale 0.8 and 1.2) where the row runs at both. The worst is over all five corners and every condition of the row.
+Every figure below comes from the whole sign-off run of signoff/lna.toml (`signoff run signoff/lna.toml`, in `make check`), which simulates every transistor row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The worst is over all five corners and every condition of the row. doc/datasheet.md has every row with its figure at tt.
 
-| Row | Limit | At tt | Worst measured | Source | Status |
-|---|---|---|---|---|---|
-| S21, least in band | at least 10 dB | 14.00 dB | 10.75 dB, slow_hot | extracted core | met |
-| S21 ripple in band | at most 3.5 dB | 2.16 dB | 2.39 dB, fast_cold | extracted core | met |
-| Noise figure, worst in band (290 K source) | at most 6 dB | 4.49 dB | 5.89 dB, slow_hot | extracted core | met |
-| S11, worst in band | at most -8 dB | -8.26 dB | -8.10 dB, slow_cold | extracted core | met |
-| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.306 | 1.239, slow_cold | extracted core | met |
-| Supply current after trim, error from target | at most 5 % | 2.70 % | 2.70 %, tt at -20 C, iref_scale 1.2 | extracted core | met |
-| Same, ten fixed-seed mismatch samples | at most 5 % | 2.32 % | 2.32 %, tt at -20 C | extracted core | met |
-| Same, mismatch at iref_scale 0.8 and 1.2 (own row) | at most 5 % | not run at tt | 2.98 %, fast_cold at -20 C | extracted core | met |
-| Power from VCC after trim | at most 22 mW (tt only) | 21.76 mW | 21.76 mW, tt | extracted core | met |
-| Largest HBT VCE at 2.6 V, settled | at most 1.5 V | 1.17 V | 1.26 V, slow_hot models at -20 C | extracted core | met |
-| Largest HBT VCE at 2.6 V, bias from zero to 1.2 times and power-up (own row vce_bias) | at most 1.5 V | 1.40 V | 1.40 V, tt at -20 C | extracted core | met |
-| Transient gain at 6 GHz, tt | at least 10 dB | 15.20 dB | 15.20 dB, tt | extracted core | met |
-| Transient gain at 6 GHz | at least 10 dB | 15.14 dB | 11.82 dB, slow_hot | extracted core | met |
-| Noise figure, band average (stretch) | at most 4.5 dB | 3.42 dB | 4.68 dB, slow_hot | extracted core | missed |
-| S11, worst in band (stretch) | at most -10 dB | -8.26 dB | -8.10 dB, slow_cold | extracted core | missed |
-| Model gain against the transistors | at most 1 dB | | | | not built |
-| Trim logic bench, reset test, flow slack and routing | 0 failures, 0 unknowns, no negative slack, 0 violations | | | | not built |
+| Row | Limit | Worst measured | Source | Status |
+|---|---|---|---|---|
+| S21, least in band | at least 10 dB | 10.75 dB, slow_hot | extracted core | met |
+| S21 ripple in band | at most 3.5 dB | 2.39 dB, fast_cold | extracted core | met |
+| Noise figure, worst in band (290 K source) | at most 6 dB | 5.89 dB, slow_hot | extracted core | met |
+| S11, worst in band | at most -8 dB | -8.10 dB, slow_cold | extracted core | met |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.239, slow_cold | extracted core | met |
+| Supply current after trim, error from target (with and without mismatch) | at most 5 % | 2.98 %, fast_cold at -20 C with mismatch | extracted core | met |
+| Power from VCC after trim | at most 22 mW (tt only) | 21.76 mW, tt | extracted core | met |
+| Largest HBT VCE at 2.6 V, settled and with the bias partly on | at most 1.5 V | 1.40 V, tt at -20 C | extracted core | met |
+| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 11.82 dB, slow_hot | extracted core and standard cells | met |
+| Model gain at 6 GHz against the transistors | at most 1 dB | 0.22 dB, slow_hot | model | met |
+| Trim register bench and reset test | 0 failures, 0 unknowns | 0 and 0 | Icarus | met |
+| Trim register flow, slack at slow and fast with 5 % derate, routing | no negative slack, 0 violations | 15.10 ns setup, 0.262 ns hold, 0 violations | OpenROAD | met |
+| Noise figure, band average (stretch) | at most 4.5 dB | 4.68 dB, slow_hot | extracted core | missed |
+| S11, worst in band (stretch) | at most -10 dB | -8.10 dB, slow_cold | extracted core | missed |
 
-The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 161 devices and 17 ports, 1513 fF of extracted wiring, the transient gain at 6 GHz on the extraction (11.82 dB worst, slow_hot), and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF OPEN, because the model, the trim logic and its flow are not built yet; the open items are listed in `signoff/pending`, which CI prints.
-
-In the run, the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, a slow part at 0.8 times IREF to code 13 and a fast part at 1.2 times to code 2. The current then drifts by at most 0.50 % from 27 C to either end of the temperature range.
+The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 161 devices and 17 ports, 1513 fF of extracted wiring, the transient gain at 6 GHz on the extraction, and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF PASS too. What stays open is listed in `signoff/pending`, which CI prints: the two stretch rows, two faults of the sign-off command (marked 'tool:') and the S11 miss at the crossings, which no sign-off row judges.
 
 Margins are thin: 0.11 dB of noise figure at slow_hot and 0.10 dB of S11 at slow_cold. A design aim before drawing was S11 of -9.5 dB or less and a noise figure of 5.4 dB or less at every corner; it was not reached. With the coils' Q fixed at 7, a smaller Cp buys noise figure at the cost of S11 almost one for one (runs of `signoff sim signoff/lna.toml noise` and `sparam` at slow_hot on the extracted core, with a target of 8.7 mA: Cp of 16.6 against 17.2 um moved the noise figure by -0.21 dB and S11 by +0.25 dB), so the sign-off figures sit on that frontier, with the route resistance estimated on the high side (see Extraction).
 
 The crossings of the ranges that are not corners (slow HBTs with fast passives and the reverse, at both temperature and supply ends) were run once outside CI and are recorded in doc/crossings.md. Every block works there, but S11 misses -8 dB with slow HBTs and fast passives, by up to 0.54 dB (-7.46 dB at 85 C and 2.4 V); that miss stands in signoff/pending with the seven changes tried.
 
-![S-parameters and mu at tt](doc/s_parameters_tt.png)
-
-![Noise figure at tt](doc/noise_figure_tt.png)
+![S-parameters at the five corners](doc/s_parameters.png)
 
 ## Layout
 
@@ -98,20 +91,31 @@ The project needs these tools on the machine:
 
 - `signoff`, the project's sign-off command. Its last line is the verdict, and only SIGNOFF PASS is signed off.
 - ngspice 45, Magic and Netgen (which the sign-off uses for extraction and LVS), KLayout's Python module, and the IHP SG13G2 kit under `$PDK_ROOT`. The layout script runs under `$PYTHON_EXE`, or under python3 when that has the klayout module.
+- Icarus Verilog and Yosys (with its built-in read_slang) for the trim register and the model, and the OpenROAD flow under `$FLOW_HOME` with its ihp-sg13g2 platform.
 - Python 3 with the packages in `requirements.txt`, which both commands below install.
 
 Two commands do all the set-up:
 
 ```
-make tt       # draws the core, simulates every bench at the typical corner and prints its rows
+make tt       # draws the core, builds the trim register, simulates every bench at the typical corner and prints its rows
 make check    # runs the tests and the whole sign-off of both configurations, as CI does (.ci/run)
 ```
 
-`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the two curves above from typical-corner runs. `make crossings` runs every bench once at each crossing of the specification's ranges that is not a corner (about an hour; not part of CI, see doc/crossings.md).
+`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make rtl` compiles lna_ctrl for Icarus and synthesises it into kit standard cells (build/lna_ctrl.v and its SPICE netlist build/lna_ctrl.sp, written by rtl/cells_to_spice.py), and `make flow` takes it through the OpenROAD flow. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the datasheet's curves from runs at the five corners. Three records run outside CI, and the datasheet gives their results: `make iip3` (two-tone IIP3 at 6 GHz at tt), `make yield` (the trim on 100 mismatch samples at both reference extremes, about 20 minutes) and `make crossings` (every bench once at each crossing of the specification's ranges that is not a corner, about an hour, see doc/crossings.md). The records use signoff/records/records.toml and signoff/crossings/crossings.toml, which include signoff/lna.toml.
 
-There are two sign-off configurations. signoff/lna.toml holds every row of the specification and runs each on the extracted core. signoff/lna_core.toml judges the drawn core itself (DRC, LVS, extraction) with the function row on its extraction, and plants a layout fault (Q2's base and emitter swapped in the script) that LVS must catch.
+There are two sign-off configurations. signoff/lna.toml holds every row of the specification and runs each on the extracted core. signoff/lna_core.toml judges the drawn core itself (DRC, LVS, extraction) with the function row on its extraction. Four faults are planted, each a patch in tests/faults that the sign-off applies to a copy of the project:
 
-On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME: the tests, the layout, then the sign-off of both configurations) took 18 min 0 s, of which the tests took 19 s.
+| Fault | Patch | Must fail |
+|---|---|---|
+| C_G entered as 2.49 fF instead of 2.49 pF, in the schematic and the layout script | cg_in_femtofarads.patch | function_tt |
+| The DAC's MSB built from four units instead of eight, in the schematic and the layout script | dac_msb_four_units.patch | icc_trim |
+| Q2's base and emitter swapped in the layout script | q2_base_emitter_swapped.patch | LVS (signoff/lna_core.toml) |
+| TRIM bit order reversed in lna_ctrl | trim_bits_reversed.patch | logic_bench |
+
+The DAC fault leaves codes 0 to 7 alone and gives codes 8 to 15 four units fewer, so the current is no longer monotonic in the code. In a run of `signoff sim signoff/lna.toml trim model --corner tt` on a copy of the project with the patch applied, the model's current per code, fitted from codes 0 and 15, fell from 0.348 to 0.256 mA a code (code 15 from 11.43 to 10.04 mA), a slow part at 0.8 times IREF could reach only 8.02 mA at code 15 (5.6 % below the target), and icc_trim failed at iref_scale 0.8 at all three temperatures. The model row itself still held there (0.68 dB at code 7), so icc_trim is the row that this fault fails.
+
+
+On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME: the tests, the layout and the trim register, then the sign-off of both configurations) has not been timed yet for this version.
 
 ## Pins
 
@@ -122,9 +126,9 @@ On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME: the 
 | VCC | supply | 2.4 to 2.6 V | amplifier supply |
 | GND | supply | 0 V | ground and substrate |
 | IREF | input | about 1.1 V | reference current, 25 uA nominal, sourced into the pin, 20 % either way |
-| TRIM[3:0] | input | 0 V or VDDD (1.08 to 1.32 V) | DAC code, static CMOS levels |
+| TRIM[3:0] | input | 0 V or VDDD (1.08 to 1.32 V) | DAC code, static CMOS levels from lna_ctrl |
 
-The IREF pin sits at the gate voltage of an hv NMOS diode, 1.04 to 1.15 V over the corners.
+The IREF pin sits at the gate voltage of an hv NMOS diode, 1.04 to 1.15 V over the corners. The trim register's pins are in the datasheet.
 
 ## Bias and trim
 
@@ -149,10 +153,8 @@ Q2's base stack is fed from VCC, so it is on before the bias. To keep VCE2 withi
 | lna_mirror | netlist/lna_mirror.sp | Q_B units, R_EB, R_B0, R_B1, bias decoupling |
 | lna_dac | netlist/lna_dac.sp | hv NMOS reference and sinks, lv switches, hv PMOS fold, gate filter, stack sink |
 | coil | netlist/coil.sp | lumped coil with a Q of 7 at a chosen frequency and a fixed DC resistance |
-| lna_ctrl | (not built) | trim register with a reset value from the chip's trim store |
-| lna_model | (not built) | timed real-number model |
-
-The trim register is not built yet. It must load its reset value from a 4-bit input fed by the chip's non-volatile trim store (code 6 when the store is blank), so that a production trim survives every reset and power cycle.
+| lna_ctrl | rtl/lna_ctrl.sv | trim register on VDDD, written over a clocked strobe, loading the chip's trim store at reset (code 6 when the store is blank) |
+| lna_model | model/lna_model.sv | timed real-number model of gain, input noise density and supply current against code |
 
 ## Benches
 
@@ -163,14 +165,20 @@ The trim register is not built yet. It must load its reset value from a 4-bit in
 | supply | deck, transient power-up, current and VCE after settling | power_mw, vce_max_v |
 | headroom | deck, IREF swept from zero to 1.2 times its setting, and power-ups with IREF arriving with VCC and 1 us later | vce_sweep_v, vce_powerup_v, vce_bias_max_v |
 | trim | command `python3 meas/trim.py`, the production trim | trim_err_pct, trim_code, trim_drift_pct |
-| function | deck, transient power-up, trim, then a -40 dBm 6 GHz tone from 50 ohm | tran_gain_db |
+| function | deck, power-up, reset and the trim's writes through lna_ctrl in standard cells, then a second power-up that loads the chosen code from the store, and a -40 dBm 6 GHz tone from 50 ohm | tran_gain_db, pin_code |
+| model | command `python3 meas/model.py`: the trim, then codes 0 and 15 and the trimmed code on the transistors (settling, gain, noise), the model in Icarus at the trimmed code | gain_err_db, icc_err_pct, noise_err_db |
+| logic | command `python3 meas/logic.py`, no corners: the self-checking bench of lna_ctrl around lna_model and the reset test, each on the RTL and on the synthesised cells | failures, unknown_outputs |
+| flow | command `bash flow/run.sh`, no corners: the stock OpenROAD flow for ihp-sg13g2, slack at the slow and fast Liberty with a 5 % derate | setup_slack_ns, hold_slack_ns, route_violations |
 
-Every bench that biases the amplifier runs the shared trim of `bench/trim.sp` first. Each instantiates the extracted lna_core and lna_coils (bench/fixture.sp). VCC comes through the bond wire and pad, the trim pins are driven through sg13g2_buf_1 cells on VDDD, IREF comes from a current source with 1 Mohm and 1 pF across it, and RFOUT is loaded with 50 ohm and a copy of Q2 on its own supply.
+Every bench that biases the amplifier runs the shared trim of `bench/trim.sp` first. Each instantiates the extracted lna_core and lna_coils (bench/fixture.sp). VCC comes through the bond wire and pad, IREF comes from a current source with 1 Mohm and 1 pF across it, and RFOUT is loaded with 50 ohm and a copy of Q2 on its own supply. The function bench drives the trim pins from lna_ctrl as its netlist of kit standard cells, clocked at 2 MHz (bench/trim_register.sp). The other benches drive them from sources through sg13g2_buf_1 cells on VDDD (bench/trim_pins.sp), because their AC and noise analyses start from an operating point, which leaves a latch undefined.
 
-The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), the trim's choice of code on a stand-in with a known current per code, and the coil model's Q of 7.0 at its chosen frequency with a DC resistance that does not move with it.
+The records run outside CI: iip3 (bench/iip3.sp with meas/iip3.py), yield (meas/trim_yield.py, summarised by meas/yield_summary.py) and codes (bench/codes.sp, the current against code at three temperatures for the datasheet).
+
+The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), the trim's choice of code on a stand-in with a known current per code, the coil model's Q of 7.0 at its chosen frequency with a DC resistance that does not move with it, the model bench's settling times, noise density and parameters against known signals, the model's equations in Icarus at a known code, the logic benches' counts, the cell netlister, the yield summary and the IIP3 extrapolation.
 
 ## Documents
 
+- doc/datasheet.md: the IP's pins, operating conditions, every row, the curves, the trim procedure and yield, IIP3 and the model.
 - doc/design_review.rst: the cases found in the plan, their fixes and what covers them.
 - doc/failures.md: each design failure met on the way, with its cause and fix.
 - doc/crossings.md: the crossing runs outside CI, with their commands and figures.

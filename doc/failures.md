@@ -63,3 +63,15 @@ Each failure met while building the first cut, with its cause and the fix that i
 **A target of 8.7 mA took the power to 22.12 mW.** The trim lands within half a code of the target, up to 2.9 % above it at code 0, so 8.7 mA at 2.5 V left no room under 22 mW (tt, iref_scale 0.8). The target is 8.5 mA.
 
 **Magic's resistance extraction put Q1's bases at the wrong node.** With parasitics = "rc" the extractor does not see the npn13G2 terminals, and the 32 Q1 bases were joined at R_B1's head, 19 ohm from Cin through the bias feed, so the noise figure read 8.3 dB. The core is signed off with capacitance only and the hand estimate of the route resistance (see the README, Extraction).
+
+## Trim logic and model
+
+**The register in Icarus ran only once per deck.** With lna_ctrl as a d_cosim instance, the trim sweep at 27 C ran, but after `reset` the tone's transient stopped with "This VVP simulation has already run and can not be reused", so the register's outputs were unknown. Every bench runs two transients (the trim, then its analysis), so the function bench now simulates lna_ctrl as its netlist of kit standard cells, synthesised by Yosys at the typical corner (make rtl).
+
+**A 50 MHz bench clock made the function bench four times slower.** With the standard-cell register clocked at 20 ns, every clock edge forced time steps through the trim sweep, and one function run took 17 minutes at tt. The bench clock is 2 MHz (the register is timed at 50 MHz), and a run takes under 3 minutes, less than with the source-driven pins.
+
+**The model reported a settled current before it had moved.** The model's update and its code-change process ran in the same time step, so at power-up `settled` was computed against a target of zero and came out true, and the model bench read 5.93 mA for 8.65 mA. The change process now clears `settled` itself, and a zero target never counts as settled.
+
+**A comparison in the control language wrote a file.** `let pin_high = pin_level > threshold` in a .control block redirects the output to a file named after the right-hand side. The function bench uses `gt`.
+
+**The register's edges stopped the function bench at the slow corners.** With lna_ctrl in standard cells, the trim sweep stopped with 'timestep too small' at slow_hot and slow_cold, at different clock or data edges from one run to the next, after "The temperature limiting function received NaN" from the self-heating of the Q2 copy's reference unit in the mixer stand-in. Moving the clock edges off the step boundaries, slower clock edges, a transient iteration limit of 100, a shunt conductance on every node and a smaller or larger time step only moved the failure. With the stand-in replaced by a resistor the same run passed, so the reference unit now runs without self-heating (selft=0), which moves the gain at 6 GHz by 0.003 dB, and every corner runs.
