@@ -39,19 +39,19 @@ Q1's collector current flows through L_LD1 into Q2's emitter, so both stages sha
 
 ## Results
 
-Every figure below comes from the whole sign-off run of signoff/lna.toml (`signoff run signoff/lna.toml`, in `make check`), which simulates every transistor row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The worst is over all five corners and every condition of the row. doc/datasheet.md has every row with its figure at tt.
+Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 41c24ef), which simulates every transistor row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The worst is over all five corners and every condition of the row. doc/datasheet.md has every row with its figure at tt.
 
 | Row | Limit | Worst measured | Source | Status |
 |---|---|---|---|---|
 | S21, least in band | at least 10 dB | 10.75 dB, slow_hot | extracted core | met |
-| S21 ripple in band | at most 3.5 dB | 2.39 dB, fast_cold | extracted core | met |
+| S21 ripple in band | at most 3.5 dB | 2.40 dB, fast_cold | extracted core | met |
 | Noise figure, worst in band (290 K source) | at most 6 dB | 5.89 dB, slow_hot | extracted core | met |
 | S11, worst in band | at most -8 dB | -8.10 dB, slow_cold | extracted core | met |
 | Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.239, slow_cold | extracted core | met |
 | Supply current after trim, error from target (with and without mismatch) | at most 5 % | 2.98 %, fast_cold at -20 C with mismatch | extracted core | met |
 | Power from VCC after trim | at most 22 mW (tt only) | 21.76 mW, tt | extracted core | met |
 | Largest HBT VCE at 2.6 V, settled and with the bias partly on | at most 1.5 V | 1.40 V, tt at -20 C | extracted core | met |
-| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 11.82 dB, slow_hot | extracted core and standard cells | met |
+| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 11.81 dB, slow_hot | extracted core and standard cells | met |
 | Model gain at 6 GHz against the transistors | at most 1 dB | 0.22 dB, slow_hot | model | met |
 | Trim register bench and reset test | 0 failures, 0 unknowns | 0 and 0 | Icarus | met |
 | Trim register flow, slack at slow and fast with 5 % derate, routing | no negative slack, 0 violations | 15.10 ns setup, 0.262 ns hold, 0 violations | OpenROAD | met |
@@ -115,7 +115,7 @@ There are two sign-off configurations. signoff/lna.toml holds every row of the s
 The DAC fault leaves codes 0 to 7 alone and gives codes 8 to 15 four units fewer, so the current is no longer monotonic in the code. In a run of `signoff sim signoff/lna.toml trim model --corner tt` on a copy of the project with the patch applied, the model's current per code, fitted from codes 0 and 15, fell from 0.348 to 0.256 mA a code (code 15 from 11.43 to 10.04 mA), a slow part at 0.8 times IREF could reach only 8.02 mA at code 15 (5.6 % below the target), and icc_trim failed at iref_scale 0.8 at all three temperatures. The model row itself still held there (0.68 dB at code 7), so icc_trim is the row that this fault fails.
 
 
-On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME: the tests, the layout and the trim register, then the sign-off of both configurations) has not been timed yet for this version.
+On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME: the tests, the layout and the trim register, then the sign-off of both configurations) took 30 min 32 s, of which the tests took 29 s. That is just over the 30 minutes that CI aims at; the largest parts are the trim row at 45 conditions with its fault rerun, and the function bench with the register in standard cells at 11 conditions in each configuration.
 
 ## Pins
 

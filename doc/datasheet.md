@@ -39,12 +39,12 @@ The core holds 10 pF of VCC decoupling. The bias settles about 5 us after power-
 
 ## Performance
 
-Each figure below comes from the sign-off run of signoff/lna.toml (`signoff run signoff/lna.toml`, in `make check`) on the netlist that Magic extracts from the drawn core, inside lna_coils. The column at tt gives the worse of iref_scale 0.8 and 1.2 where a row runs at both, and the worst column covers the five corners and every condition of the row. The model row compares lna_model with the extracted transistors, and the logic rows come from Icarus and the OpenROAD flow. The sign-off's reports label the extracted netlist "schematic" (an open item, report_netlist_label).
+Each figure below comes from the sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 41c24ef, `signoff run signoff/lna.toml`) on the netlist that Magic extracts from the drawn core, inside lna_coils. The column at tt gives the worse of iref_scale 0.8 and 1.2 where a row runs at both, and the worst column covers the five corners and every condition of the row. The model row compares lna_model with the extracted transistors, and the logic rows come from Icarus and the OpenROAD flow. The sign-off's reports label the extracted netlist "schematic" (an open item, report_netlist_label).
 
 | Row | Limit | At tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|
 | S21 over 3.1 to 10.6 GHz | at least 10 dB | 14.00 dB | 10.75 dB | slow_hot, iref_scale 0.8 | extracted core |
-| S21 ripple | at most 3.5 dB | 2.16 dB | 2.39 dB | fast_cold, iref_scale 1.2 | extracted core |
+| S21 ripple | at most 3.5 dB | 2.16 dB | 2.40 dB | fast_cold, iref_scale 1.2 | extracted core |
 | Noise figure, worst in band (290 K source) | at most 6 dB | 4.49 dB | 5.89 dB | slow_hot, iref_scale 0.8 | extracted core |
 | S11, worst in band | at most -8 dB | -8.26 dB | -8.10 dB | slow_cold, iref_scale 1.2 | extracted core |
 | Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.306 | 1.239 | slow_cold, iref_scale 1.2 | extracted core |
@@ -54,8 +54,8 @@ Each figure below comes from the sign-off run of signoff/lna.toml (`signoff run 
 | Power from VCC after trim | at most 22 mW at tt | 21.76 mW | 21.76 mW | tt, iref_scale 1.2 | extracted core |
 | Largest HBT VCE at 2.6 V, settled | at most 1.5 V | 1.17 V | 1.26 V | slow_hot models, -20 C | extracted core |
 | Largest HBT VCE at 2.6 V, bias from zero to 1.2 times and power-up | at most 1.5 V | 1.40 V | 1.40 V | tt, -20 C | extracted core |
-| Transient gain at 6 GHz, tt, lna_ctrl in the loop | at least 10 dB | 15.20 dB | 15.20 dB | tt | extracted core and standard cells |
-| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 15.14 dB | 11.82 dB | slow_hot, iref_scale 0.8 | extracted core and standard cells |
+| Transient gain at 6 GHz, tt, lna_ctrl in the loop | at least 10 dB | 15.19 dB | 15.19 dB | tt | extracted core and standard cells |
+| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 15.13 dB | 11.81 dB | slow_hot, iref_scale 0.8 | extracted core and standard cells |
 | Model gain at 6 GHz against the transistors | at most 1 dB | 0.20 dB | 0.22 dB | slow_hot | model against extracted core |
 | Trim register bench, failures | 0 | 0 | 0 | one run | Icarus, RTL and synthesised cells |
 | Reset test, unknown outputs | 0 | 0 | 0 | one run | Icarus, RTL and synthesised cells |
@@ -68,6 +68,8 @@ Each figure below comes from the sign-off run of signoff/lna.toml (`signoff run 
 The margins are thin at two rows: 0.11 dB of noise figure at slow_hot and 0.10 dB of S11 at slow_cold. At the crossings of slow HBTs with fast passives, which are not corners, S11 reaches -7.46 dB (85 C, 2.4 V), and this miss is listed as open.
 
 ## Curves
+
+The curves below, the IIP3 and the trim yield were run on the extracted core before the reference unit of the mixer stand-in lost its self-heating, a bench change that moved the gain at 6 GHz by 0.003 dB, and were not run again after it.
 
 S21, S11 and S22 at the five corners (signoff sim signoff/lna.toml sparam, extracted core, iref_scale 0.8, coils with Q 7 at 5.73 GHz):
 
@@ -149,13 +151,13 @@ In the sign-off run the model agreed with the transistors at every corner:
 
 | Corner | Trimmed code | Gain on the transistors | Gain of the model | Gain error | Current error | Noise density error |
 |---|---|---|---|---|---|---|
-| tt | 7 | 15.24 dB | 15.04 dB | 0.20 dB | 0.16 % | 0.09 dB |
-| slow_hot | 7 | 11.92 dB | 11.70 dB | 0.22 dB | 0.14 % | 0.12 dB |
-| slow_cold | 7 | 14.26 dB | 14.08 dB | 0.18 dB | 0.14 % | 0.08 dB |
-| fast_cold | 6 | 18.28 dB | 18.09 dB | 0.19 dB | 0.18 % | 0.07 dB |
-| fast_hot | 6 | 15.43 dB | 15.22 dB | 0.21 dB | 0.19 % | 0.10 dB |
+| tt | 7 | 15.23 dB | 15.03 dB | 0.20 dB | 0.16 % | 0.09 dB |
+| slow_hot | 7 | 11.91 dB | 11.69 dB | 0.22 dB | 0.14 % | 0.12 dB |
+| slow_cold | 7 | 14.26 dB | 14.07 dB | 0.18 dB | 0.14 % | 0.08 dB |
+| fast_cold | 6 | 18.27 dB | 18.08 dB | 0.19 dB | 0.18 % | 0.07 dB |
+| fast_hot | 6 | 15.42 dB | 15.22 dB | 0.21 dB | 0.19 % | 0.10 dB |
 
-The model reads about 0.2 dB low at mid codes at every corner, because the gain rises less than logarithmically with the bias current towards code 15. The default parameters, from the model bench at tt, are ICC_CODE0_MA 6.20 and ICC_CODE15_MA 11.43 (0.348 mA a code), GAIN_CODE0_DB 12.71 and GAIN_CODE15_DB 17.00, NOISE_CODE0_NV 0.977 and NOISE_CODE15_NV 0.857 nV/rtHz, TAU_CODE_NS 464 and TAU_POWER_NS 860 (a 1 % settling of 2.1 us after a code change and 4.0 us after power-up).
+The model reads about 0.2 dB low at mid codes at every corner, because the gain rises less than logarithmically with the bias current towards code 15. The default parameters come from a model bench run at tt made before the mixer stand-in's reference unit lost its self-heating (the sign-off run's fit differs by at most 0.005 dB). They are ICC_CODE0_MA 6.20 and ICC_CODE15_MA 11.43 (0.348 mA a code), GAIN_CODE0_DB 12.71 and GAIN_CODE15_DB 17.00, NOISE_CODE0_NV 0.977 and NOISE_CODE15_NV 0.857 nV/rtHz, TAU_CODE_NS 464 and TAU_POWER_NS 860 (a 1 % settling of 2.1 us after a code change and 4.0 us after power-up).
 
 ## Use in a receiver study
 
