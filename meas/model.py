@@ -29,6 +29,9 @@ CHANGE_AT, RUN_END, SETTLE_WINDOW = 8e-6, 14e-6, 0.5e-6
 TOLERANCE = 0.01
 STEPS = [("code0", "0", "15"), ("code15", "15", "0"), ("trimmed", "$trim_choice", "$trim_choice")]
 
+# Source at 290 K, noiseless load, as in the noise bench
+PORTS = ["vrf rfsource 0 dc 0 ac 1", "rsource rfsource rfin r=50 dtemp={16.85 - corner_temp}", "rload rfout 0 r=50 noisy=0"]
+
 STEP_TEXT = """
 * {label}: power up at code {code}, then write code {next}
 alterparam trim_code={code}
@@ -60,17 +63,10 @@ destroy all
 
 
 def deck_text(header, netlist, top_files, iref_scale):
-    lines = ["* LNA model characterisation", f".include {header}", f".include {netlist}"]
-    lines += [f".include {path}" for path in top_files]
-    lines += [f".include {trim.FIXTURE}", f".include {trim.TRIM_PINS}"]
-    lines += ["vrf rfsource 0 dc 0 ac 1", "rsource rfsource rfin r=50 dtemp={16.85 - corner_temp}",
-              "rload rfout 0 r=50 noisy=0", f".param iref_scale={iref_scale:g}"]
-    lines += [".control", f".include {trim.TRIM_CODE}"]
-    for label, code, following in STEPS:
-        change = CHANGE_AT if following != code else 0
-        lines.append(STEP_TEXT.format(label=label, code=code, next=following, change=change, end=RUN_END))
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    steps = "".join(STEP_TEXT.format(label=label, code=code, next=following, end=RUN_END,
+                                     change=CHANGE_AT if following != code else 0)
+                    for label, code, following in STEPS)
+    return trim.deck_text(header, netlist, top_files, iref_scale, steps, "LNA model characterisation", PORTS)
 
 
 def read_current(path):
@@ -213,15 +209,11 @@ def main():
         if not pathlib.Path(path).is_file():
             raise MeasurementError(f"missing netlist, bench or model file: {path}")
     iref_scale = float(os.environ.get("SIGNOFF_IREF_SCALE") or 1.0)
-    header = options.header
-    if not header:
-        header = folder / "header.spice"
-        header.write_text(ngspice.tt_header())
-        print(f"model: no SIGNOFF_HEADER, so the typical corner at 27 C and 2.5 V is used ({header})")
 
     # Characterise the transistors
+    header = trim.header_file(options.header, folder, "model")
     deck = folder / "model.sp"
-    deck.write_text(deck_text(pathlib.Path(header).resolve(), pathlib.Path(options.netlist).resolve(),
+    deck.write_text(deck_text(header, pathlib.Path(options.netlist).resolve(),
                               [pathlib.Path(path).resolve() for path in options.top], iref_scale))
     print(f"model: running ngspice on {deck} (iref_scale {iref_scale:g})", flush=True)
     steps = characterise(ngspice.run(deck, folder), folder)

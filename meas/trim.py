@@ -41,12 +41,27 @@ class TrimError(RuntimeError):
     pass
 
 
-def deck_text(header, netlist, top_files, iref_scale, measurement=MEASUREMENT):
-    lines = ["* LNA production trim", f".include {header}", f".include {netlist}"]
+PORTS = ["rsource rfin 0 r=50", "rload rfout 0 r=50"]
+
+
+def deck_text(header, netlist, top_files, iref_scale, measurement=MEASUREMENT, title="LNA production trim", ports=PORTS):
+    """A deck that trims the amplifier as production does and then runs the measurement."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in top_files]
-    lines += [f".include {FIXTURE}", f".include {TRIM_PINS}", "rsource rfin 0 r=50", "rload rfout 0 r=50", f".param iref_scale={iref_scale:g}"]
+    lines += [f".include {FIXTURE}", f".include {TRIM_PINS}", *ports, f".param iref_scale={iref_scale:g}"]
     lines += [".control", f".include {TRIM_CODE}", measurement, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def header_file(header, folder, program):
+    """The corner's header from signoff, or one for the typical corner written into the folder."""
+    if not header:
+        header = pathlib.Path(folder) / "header.spice"
+        header.write_text(ngspice.tt_header())
+        print(f"{program}: no SIGNOFF_HEADER, so the typical corner at 27 C and 2.5 V is used ({header})")
+    elif not pathlib.Path(header).is_file():
+        raise TrimError(f"missing header: {header}")
+    return pathlib.Path(header).resolve()
 
 
 def single_value(log, name):
@@ -110,18 +125,10 @@ def main():
             raise TrimError(f"missing netlist or bench file: {path}")
     iref_scale = float(os.environ.get("SIGNOFF_IREF_SCALE") or 1.0)
 
-    # Write the header for a run outside signoff
-    header = options.header
-    if not header:
-        header = folder / "header.spice"
-        header.write_text(ngspice.tt_header())
-        print(f"trim: no SIGNOFF_HEADER, so the typical corner at 27 C and 2.5 V is used ({header})")
-    elif not pathlib.Path(header).is_file():
-        raise TrimError(f"missing header: {header}")
-
     # Trim and measure
+    header = header_file(options.header, folder, "trim")
     deck = folder / "trim.sp"
-    deck.write_text(deck_text(pathlib.Path(header).resolve(), pathlib.Path(options.netlist).resolve(),
+    deck.write_text(deck_text(header, pathlib.Path(options.netlist).resolve(),
                               [pathlib.Path(path).resolve() for path in options.top], iref_scale))
     print(f"trim: running ngspice on {deck} (iref_scale {iref_scale:g})", flush=True)
     result = parse(ngspice.run(deck, folder))
