@@ -18,7 +18,8 @@ all: tt
 packages:
 	@$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# Draw the core from the kit's PCells into build/gds/lna_core.gds
+# Draw the core from the kit's PCells into build/gds/lna_core.gds. layout/lna_core.py places
+# the blocks drawn by layout/lna_amp.py, lna_mirror.py and lna_dac.py (helpers in layout/drawing.py).
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is unset and python3 has no klayout module"; exit 1; }
 	$(KLAYOUT) $(PYTHON_EXE) layout/lna_core.py

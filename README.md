@@ -2,7 +2,7 @@
 
 This is a hard-macro ultra-wideband low-noise amplifier for 3.1 to 10.6 GHz on IHP SG13G2, built from npn13G2 HBTs, for the receive path of a sensor-node chip. It is a two-stage current-reuse amplifier with a second-order Chebyshev ladder at its input, after the seed paper (Design and analysis of a UWB low-noise amplifier in the 0.18 um CMOS process, sections 2 and 3). A 4-bit current DAC sets its bias, and a production trim at 27 C picks the code whose supply current is nearest the target. You can use its benches in place of an ideal gain block in a receiver study: they give the real gain roll-off, input match, noise and the spread of bias current over process, supply, temperature and reference current.
 
-The core is drawn from the kit's PCells by one script (layout/lna_core.py), passes DRC and LVS, and every transistor row is measured on its extracted netlist inside the lumped coils. A trim register on VDDD (lna_ctrl, SystemVerilog, through the stock OpenROAD flow) holds the code and loads it from the chip's trim store at reset, and a timed real-number model (lna_model) gives gain, noise and supply current against the code for system studies. The datasheet, doc/datasheet.md, gives every figure, the curves at the five corners, the trim procedure and yield, IIP3 and the model.
+The core is drawn from the kit's PCells by plain placement scripts, one for each netlist block, which layout/lna_core.py puts together. It passes DRC and LVS, and every transistor row is measured on its extracted netlist inside the lumped coils. A trim register on VDDD (lna_ctrl, SystemVerilog, through the stock OpenROAD flow) holds the code and loads it from the chip's trim store at reset, and a timed real-number model (lna_model) gives gain, noise and supply current against the code for system studies. The datasheet, doc/datasheet.md, gives every figure, the curves at the five corners, the trim procedure and yield, IIP3 and the model.
 
 ## Block diagram
 
@@ -70,12 +70,22 @@ The crossings of the ranges that are not corners (slow HBTs with fast passives a
 
 ![The drawn core](doc/lna_core.png)
 
-The core is 456.6 by 191.4 um (87,391 um2 of drawn area in the sign-off's figure lna_core.area_um2). layout/lna_core.py places the kit's PCells for every device of lna_core and joins them with straight straps on named metals, with no router; `make layout` writes build/gds/lna_core.gds, which is never committed. Every port is labelled on metal in the top cell with lna_core's port names.
+The core is 456.6 by 191.4 um (87,391 um2 of drawn area in the sign-off's figure lna_core.area_um2). The layout scripts place the kit's PCells for every device of lna_core and join them with straight straps on named metals, with no router. There is one script for each block of netlist/, and layout/lna_core.py runs them, draws the joins between them and labels the ports. `make layout` writes build/gds/lna_core.gds, which is never committed. Every port is labelled on metal in the top cell with lna_core's port names.
 
 - Q1 and Q_B share one array of 4 rows of 12 units, each row dummy, Q1, Q1, Q_B, Q1, Q1, Q1, Q1, Q_B, Q1, Q1, dummy, all in one orientation, so that the mirror sits among the units it copies and at their temperature. Each R_EB lies just above its Q_B.
 - The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 input and 23 output units are interleaved in one row.
 - Q1's emitters rise to a TopMetal2 sheet that runs to the e1 pin, and the gnd pin's TopMetal1 sheet runs down to the Cby plates. The b1 straps run on Metal3 between the rows, away from the c1 straps on Metal2, so that b1 to c1 is about 1.4 fF on the extraction.
 - Cin (two 63 um units) sits under the array with its bottom plate on lg, so that its plate's capacitance to substrate loads lg rather than Q1's base; C_G and Cout turn their bottom plates to g2 and pk in the same way.
+
+| File | Draws |
+|---|---|
+| layout/lna_core.py | the floorplan, the DAC's place, the joins between the blocks (bias, base, b1, stack, vcc, the DAC's gnd), the straps of the supply decoupling, lg and rfin, the port labels |
+| layout/lna_amp.py | the array of Q1 and Q_B units with its ties and straps, the ladder and coupling MIMs, Q2, its base stack, load, peaking and bleed, the supply decoupling units |
+| layout/lna_mirror.py | the Q_B hookups, R_EB, the bias and base buses and their trunks |
+| layout/lna_dac.py | the DAC in a cell of its own (trim_dac), together with the mirror's R_B0, R_B1, cb0 and cbias |
+| layout/drawing.py | the kit's PCell library, layer numbers and the helpers that every script uses (PCells, placement, boxes, wires, vias, MIMs) |
+
+Device sizes, unit counts and the array's row pattern are constants at the top of the script that draws them. The amplifier's script does not depend on the DAC's, so you can redraw the amplifier without touching the DAC.
 
 ## Extraction
 
