@@ -10,7 +10,7 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 # KLayout's Python, or python3 when it has the klayout module
 PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' >/dev/null 2>&1 && echo python3)
 
-.PHONY: all packages layout layout-png rtl flow iip3 yield tt trim plots crossings test signoff check clean
+.PHONY: all packages layout layout-png rtl flow iip3 yield zin tt trim plots crossings test signoff check clean
 
 all: tt
 
@@ -54,6 +54,10 @@ iip3: packages layout rtl
 yield: packages layout rtl
 	signoff sim signoff/records/records.toml yield --samples 100 --out build/records/yield
 	$(PYTHON) meas/yield_summary.py build/records/yield/spec/yield --samples 100 --output build/records/yield.md
+
+# Input impedance at lg with Lg and L2 taken out, at three corners (outside CI)
+zin: packages layout rtl
+	signoff sim signoff/records/records.toml zin --corner tt,slow_hot,fast_cold --samples 0 --out build/records/zin
 
 # Picture of the drawn core for the documents
 layout-png: layout
