@@ -17,8 +17,8 @@
 .param trim_bit3={floor(trim_code/8) - 2*floor(trim_code/16)}
 
 * Amplifier, the core and its coils
-xcore rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 lg e1 c1 e2 g2 b2 c2 ld2 lna_core
-xcoils rfin rfout 0 lg e1 c1 e2 g2 b2 c2 ld2 lna_coils
+xcore rfin rfout vcc 0 iref trim3 trim2 trim1 trim0 cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2 lna_core
+xcoils rfin rfout 0 cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2 lna_coils
 
 * Supply, ramped from zero in every transient
 * VCC is 2.5 V while the trim sweep runs and the corner's vdd otherwise.

@@ -1,7 +1,7 @@
 * LNA production trim
 
 * Target supply current
-let trim_target = 8.5e-3
+let trim_target = 8.2e-3
 
 * Code sweep timing
 * A code change kicks the DAC's filtered gate node through the switched sinks,

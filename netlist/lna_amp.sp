@@ -1,60 +1,58 @@
 * UWB LNA amplifier
 
-.subckt lna_amp rfin rfout vcc gnd lg e1 c1 e2 g2 b2 c2 ld2 b1 stack
+.subckt lna_amp rfin rfout vcc gnd cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2 stack
 
-* Q1, 32 unit instances at 0.2 mA each (9 % of IKF)
-* Units are repeated rather than multiplied so that each one draws its own
-* mismatch, like the Q_B units of the mirror.
-xq1_1 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_2 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_3 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_4 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_5 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_6 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_7 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_8 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_9 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_10 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_11 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_12 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_13 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_14 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_15 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_16 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_17 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_18 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_19 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_20 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_21 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_22 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_23 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_24 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_25 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_26 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_27 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_28 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_29 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_30 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_31 c1 b1 e1 gnd npn13G2 Nx=1
-xq1_32 c1 b1 e1 gnd npn13G2 Nx=1
+* Q1, 24 unit instances at 0.28 mA each (13 % of IKF)
+* Fewer units than the current alone needs keep Q1's collector-base
+* capacitance, which the interstage multiplies onto the base, small. Units are
+* repeated rather than multiplied so that each one draws its own mismatch,
+* like the Q_B units of the mirror. Q1's bases are lg itself, because Cin
+* sits at the pad.
+xq1_1 c1 lg e1 gnd npn13G2 Nx=1
+xq1_2 c1 lg e1 gnd npn13G2 Nx=1
+xq1_3 c1 lg e1 gnd npn13G2 Nx=1
+xq1_4 c1 lg e1 gnd npn13G2 Nx=1
+xq1_5 c1 lg e1 gnd npn13G2 Nx=1
+xq1_6 c1 lg e1 gnd npn13G2 Nx=1
+xq1_7 c1 lg e1 gnd npn13G2 Nx=1
+xq1_8 c1 lg e1 gnd npn13G2 Nx=1
+xq1_9 c1 lg e1 gnd npn13G2 Nx=1
+xq1_10 c1 lg e1 gnd npn13G2 Nx=1
+xq1_11 c1 lg e1 gnd npn13G2 Nx=1
+xq1_12 c1 lg e1 gnd npn13G2 Nx=1
+xq1_13 c1 lg e1 gnd npn13G2 Nx=1
+xq1_14 c1 lg e1 gnd npn13G2 Nx=1
+xq1_15 c1 lg e1 gnd npn13G2 Nx=1
+xq1_16 c1 lg e1 gnd npn13G2 Nx=1
+xq1_17 c1 lg e1 gnd npn13G2 Nx=1
+xq1_18 c1 lg e1 gnd npn13G2 Nx=1
+xq1_19 c1 lg e1 gnd npn13G2 Nx=1
+xq1_20 c1 lg e1 gnd npn13G2 Nx=1
+xq1_21 c1 lg e1 gnd npn13G2 Nx=1
+xq1_22 c1 lg e1 gnd npn13G2 Nx=1
+xq1_23 c1 lg e1 gnd npn13G2 Nx=1
+xq1_24 c1 lg e1 gnd npn13G2 Nx=1
 
 * Input ladder capacitors
-xcp b1 e1 cap_cmim w=16.9u l=16.9u ; with the drawn 26 fF from b1 to e1 and Q1's own, Ct near 0.63 pF
-* A MIM's Metal5 bottom plate has about 6 fF per pF to substrate, so every
-* MIM in the signal path turns it to the side that can take it: Cin's to lg,
-* C_G's to g2 and Cout's to pk.
-xcin_1 b1 lg cap_cmim w=63u l=63u ; 12 pF in all, part of the ladder
-xcin_2 b1 lg cap_cmim w=63u l=63u
-xc2 rfin gnd cap_cmim w=12.25u l=12.25u ; shunt resonator with L2
+xcp lg e1 cap_cmim w=13.36u l=13.36u ; Ct with Q1's own and the drawn lg to e1, so that wT Ls stays near 30 ohm
+* A MIM's Metal5 bottom plate has about 6 fF per pF to substrate. Cin sits
+* at the pad with its plate on rfin, where the shunt arm absorbs it, because
+* on Q1's base the plate's 70 fF took 8 to 14 ohm off the input's real part.
+* C_G's plate is on g2 and Cout's on pk for the same reason.
+xcin_1 cin rfin cap_cmim w=63u l=63u ; 12 pF in all, a DC block in the series arm
+xcin_2 cin rfin cap_cmim w=63u l=63u
+xc2 rfin gc2 cap_cmim w=8.24u l=8.24u ; shunt resonator with L2 and Cin's plate
 
 * Q2, stacked on Q1 through L_LD1
 xq2 c2 b2 e2 gnd npn13G2 Nx=8 ; input near 60 fF, so L_LD1 rather than Q2 sets the interstage
-xcg c1 g2 cap_cmim w=40.75u l=40.75u ; series-resonant with L_G2 at 5.8 GHz
-* Q2's emitter current also returns through Cby, so it is kept at 20 pF
-* (3.1 GHz reactance 2.6 ohm against Q2's 1/gm' of 10 ohm).
-xcby_1 e2 gnd cap_cmim w=66.55u l=66.55u
-xcby_2 e2 gnd cap_cmim w=66.55u l=66.55u
-xcby_3 e2 gnd cap_cmim w=66.55u l=66.55u
+xcg c1 g2 cap_cmim w=35.2u l=35.2u ; series-resonant with L_G2 at 5.8 GHz
+* Cby bypasses Q2's emitter only toward the top of the band. Its 1.7 pF
+* resonates with L_LD1 near 4.5 GHz, so in the lower band Q2 also passes Q1's
+* signal current on as a common-base stage, which keeps the interstage gain,
+* and with it the Miller capacitance on Q1's base, from rising across the
+* band. With the emitter strap and its ground return (about 20 pH) it
+* resonates near 27 GHz, far above the band. Its plate returns on gby.
+xcby cby gby cap_cmim w=33.6u l=33.6u
 
 * Supply decoupling
 * Two units, because the PDK allows a MIM of 5625 um2 at most. Together with
@@ -67,7 +65,7 @@ xrld vcc ld2 gnd rsil w=4u l=47.60u ; R_LD, about 85 ohm, leaves VCE2 above 0.8 
 * Q2's own collector node is only about 33 fF, which would make L_LD2 peak
 * sharply. Cpk widens the peak, which sits near 9.6 GHz with L_LD2, and rolls
 * the gain off above the band where the interstage still rises.
-xcpk c2 gnd cap_cmim w=23.5u l=23.5u
+xcpk c2 gnd cap_cmim w=20.05u l=20.05u
 * R_pk keeps the output away from a short where L_LD2 and Cpk resonate, which
 * holds mu above 1.3. Cout is large to keep |S22| low at 0.1 GHz as well.
 xrpk ld2 pk gnd rsil w=4u l=3.20u

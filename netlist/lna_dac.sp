@@ -94,9 +94,9 @@ xkd3 kgate kgate gnd gnd sg13_hv_nmos w=4u l=4u
 xks1 stack kgate gnd gnd sg13_hv_nmos w=4u l=4u
 xks2 stack kgate gnd gnd sg13_hv_nmos w=4u l=4u
 
-* PMOS fold output, K = 23/4
+* PMOS fold output, K = 13/4
 * The 1 Mohm source resistance of IREF leaks about 4% of it at the 1.1 V pin, so
-* K is set with it so that the 8.5 mA target falls near the middle of the
+* K is set with it so that the 8.2 mA target falls near the middle of the
 * range (code 7 at tt in the sign-off run).
 xpo1 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo2 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
@@ -111,15 +111,5 @@ xpo10 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo11 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo12 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo13 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo14 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo15 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo16 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo17 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo18 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo19 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo20 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo21 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo22 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
-xpo23 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 
 .ends lna_dac

@@ -10,7 +10,7 @@ from conftest import CASES, ROOT
 import trim
 from trim import TrimError
 
-TARGET_MA = 8.5
+TARGET_MA = 8.2
 
 
 def run_trim(tmp_path, base_ma, step_ma, netlist=None):
@@ -54,7 +54,7 @@ def test_nearest_code(tmp_path, between, expected, step_ma):
 def test_target_out_of_range(tmp_path, base_ma, step_ma, expected, side):
     done, figures = run_trim(tmp_path, base_ma, step_ma)
     assert done.returncode == 0
-    assert f"out of range: target 8.5 mA is {side} the DAC range" in done.stdout
+    assert f"out of range: target 8.2 mA is {side} the DAC range" in done.stdout
     assert figures["trim_code"] == expected
     current = base_ma + step_ma * expected
     assert figures["trim_err_pct"] == pytest.approx(abs(current - TARGET_MA) / TARGET_MA * 100, abs=1e-3)
@@ -71,7 +71,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_ngspice_failure_fails(tmp_path):
     broken = tmp_path / "broken.sp"
-    broken.write_text(".subckt lna_core rfin rfout vcc gnd iref trim3 trim2 trim1 trim0 lg e1 c1 e2 g2 b2 c2 ld2\nxmissing vcc gnd no_such_cell\n.ends lna_core\n.subckt lna_coils rfin rfout gnd lg e1 c1 e2 g2 b2 c2 ld2\n.ends lna_coils\n")
+    broken.write_text(".subckt lna_core rfin rfout vcc gnd iref trim3 trim2 trim1 trim0 cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2\nxmissing vcc gnd no_such_cell\n.ends lna_core\n.subckt lna_coils rfin rfout gnd cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2\n.ends lna_coils\n")
     done, figures = run_trim(tmp_path, 0, 0, netlist=broken)
     assert done.returncode != 0
     assert "ngspice" in done.stderr

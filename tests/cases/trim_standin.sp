@@ -2,7 +2,7 @@
 
 .param standin_base=6.74m standin_step=0.2m
 
-.subckt lna_core rfin rfout vcc gnd iref trim3 trim2 trim1 trim0 lg e1 c1 e2 g2 b2 c2 ld2
+.subckt lna_core rfin rfout vcc gnd iref trim3 trim2 trim1 trim0 cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2
 
 * Pin loads
 riref iref gnd 44k
@@ -17,5 +17,5 @@ bsupply vcc gnd i=({standin_base} + {standin_step}*(v(trim0,gnd) + 2*v(trim1,gnd
 .ends lna_core
 
 * No coils
-.subckt lna_coils rfin rfout gnd lg e1 c1 e2 g2 b2 c2 ld2
+.subckt lna_coils rfin rfout gnd cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2
 .ends lna_coils
