@@ -53,6 +53,13 @@ def resistor(size, kind='rppd', **params):
     return pcell(kind, w=um(size[0]), l=um(size[1]), **params)
 
 
+def stripe_length(size, bends):
+    # Cut a bent resistor's stripes so that its length, bends included, is the schematic's.
+    # The PCell counts each bend as 2 w / kappa + ps of length.
+    bend = 2 * (size[0] + 0.006) / 1.85 + 0.18
+    return snap((size[1] - bends * bend) / (bends + 1))
+
+
 def snap(value):
     # Round to the kit's 5 nm drawing grid
     return round(value / 0.005) * 0.005

@@ -2,8 +2,7 @@
 import os
 import sys
 
-from drawing import (METAL1, METAL2, METAL3, METAL4, METAL5, MIM_GAP, PIN_DEPTH, TOPMETAL1, box, centre, db, hwire,
-                     layout, place, via)
+from drawing import METAL2, METAL3, METAL4, METAL5, PIN_DEPTH, TOPMETAL1, box, centre, db, layout, place, via
 import lna_amp
 import lna_dac
 import lna_mirror
@@ -12,102 +11,94 @@ import lna_mirror
 PORT_TEXT = 25
 
 # Floorplan. The amplifier is drawn from the array's first unit. The DAC sits
-# west of the array, with the mirror's trunks, the stack riser and the b1 trunk between.
-DAC_EAST = -17.0
-DAC_GND_Y = -6.0
-STACK_RISER = (-15.6, -15.0)
+# under Cp, the array and Cg with its bias riser on the mirror's bias trunk.
+# The decoupling column stands east of it under the gnd spine, past a lane for
+# base, and the iref and trim lines drop to the south edge between Cin's
+# column and the DAC.
+DAC_TOP = -21.0
+LANE_GAP = 6.0
+PIN_PITCH = 0.8
 
 # Draw the amplifier and the mirror in the top cell
 top = layout.create_cell('lna_core')
 amp = lna_amp.draw_amp(top)
 mirror = lna_mirror.draw_mirror(top, amp)
 pins = dict(amp.pins)
-north = amp.north
 
-# Run stack along the north edge from the riser to the amplifier's stack bar
-box(top, METAL2, STACK_RISER[0], amp.stack_route[0], amp.stack_end, amp.stack_route[1])
-
-# Place the DAC west of the amplifier, its top on the north edge
+# Place the DAC with its bias riser under the bias trunk
 dac = layout.create_cell('trim_dac')
 dac_pins = lna_dac.draw_dac(dac)
 dac_box = dac.dbbox()
-dx, dy = DAC_EAST - dac_box.right, north - dac_box.top
+dx = centre(mirror.bias_trunk) - centre(dac_pins['bias'][1][0::2])
+dy = DAC_TOP - dac_box.top
 place(top, dac, dx, dy)
 for name, (layer, (left, bottom, right, upper)) in dac_pins.items():
     dac_pins[name] = (layer, (left + dx, bottom + dy, right + dx, upper + dy))
-for name in ('iref', 'trim3', 'trim2', 'trim1', 'trim0'):
-    pins[name] = dac_pins[name]
+dac_east = dac_box.right + dx
+if dx < amp.input_east + 5 * PIN_PITCH + 1.0:
+    sys.exit('the DAC leaves no lane beside Cin')
 
 
 def pin_y(name):
     return centre(dac_pins[name][1][1::2])
 
 
-# Join bias across to the array's bias trunk on Metal4
-y = pin_y('bias')
-box(top, METAL2, DAC_EAST - 0.5, y - 0.6, mirror.bias_trunk[0] + 0.4, y + 0.6)
-via(top, METAL2, METAL4, centre(mirror.bias_trunk), y, 2, 2)
+# Extend the bias trunk down to the DAC's riser
+box(top, METAL4, mirror.bias_trunk[0], dac_pins['bias'][1][1], mirror.bias_trunk[1], mirror.bias_foot + 0.4)
 
-# Join base across, then up the base trunk to the array's bottom row
+# Take base up a lane east of the DAC, west on Metal4 over the DAC's fold gates, clear of the vcc tap on
+# its well tie, and up to the mirror's base join
+lane = dac_east + 1.5
 y = pin_y('base')
-box(top, METAL2, DAC_EAST - 0.5, y - 0.15, mirror.base_trunk[1], y + 0.15)
-box(top, METAL2, mirror.base_trunk[0], y - 0.15, mirror.base_trunk[1], mirror.base_foot + 0.2)
+route_y = pin_y('vcc') - 1.2
+box(top, METAL2, dac_east - 0.5, y - 0.15, lane + 0.3, y + 0.15)
+via(top, METAL2, METAL3, lane, y)
+box(top, METAL3, lane - 0.25, y - 0.3, lane + 0.25, route_y + 0.3)
+via(top, METAL3, METAL4, lane, route_y)
+base_x, base_y = mirror.base_drop
+box(top, METAL4, base_x - 0.3, route_y - 0.15, lane + 0.3, route_y + 0.15)
+via(top, METAL4, METAL5, base_x, route_y, 2, 1)
+box(top, METAL5, base_x - 0.4, route_y - 0.3, base_x + 0.4, base_y)
 
-# Join b1 from R_B1's head across to the b1 trunk, narrow below the via field,
-# because it carries only the base current and each um adds to b1's load
-y = pin_y('b1')
-b1_x = centre(amp.b1_trunk)
-box(top, METAL1, DAC_EAST - 0.5, y - 0.15, b1_x + 0.3, y + 0.15)
-via(top, METAL1, METAL3, b1_x, y, 2, 2)
-box(top, METAL3, b1_x - 0.4, y - 0.5, b1_x + 0.4, amp.b1_link_y)
+# Put the supply decoupling east of the DAC, under Cby and the spine, whose Metal5 joins its bottom plate
+cdec = lna_amp.draw_decoupling(top, dac_east + LANE_GAP, amp.cby_bottom - 0.8)
+plate, upper = cdec[0]
+if plate.right > amp.stack_lane - 1.0 or plate.top < amp.spine[1]:
+    sys.exit('the decoupling misses the spine or runs into the stack lane')
 
-# Run stack up the riser west of the trunks to the route along the north edge
+# Run stack east under the decoupling to the stack lane
 y = pin_y('stack')
-riser = centre(STACK_RISER)
-box(top, METAL4, DAC_EAST - 0.5, y - 0.25, riser + 0.1, y + 0.25)
-via(top, METAL3, METAL4, riser, y, 1, 2)
-box(top, METAL3, STACK_RISER[0], y - 0.35, STACK_RISER[1], centre(amp.stack_route) + 0.25)
-via(top, METAL2, METAL3, riser, centre(amp.stack_route))
+box(top, METAL4, dac_east - 0.5, y - 0.25, amp.stack_lane + 0.35, y + 0.25)
+via(top, METAL3, METAL4, amp.stack_lane, y, 1, 2)
+box(top, METAL3, amp.stack_lane - 0.3, y - 0.5, amp.stack_lane + 0.3, amp.stack_bar_y)
 
-# Run the DAC's gnd from cbias's bottom plate to the gnd sheet's foot, on Metal5
-# across the trunks and on a Metal4 strap of its own under the array, to keep
-# the DAC's current out of the ties that carry the R_EB currents
+# Bridge the DAC's gnd from cbias's bottom plate to the decoupling's
 cbias = dac_pins['cbias'][1]
-if not cbias[1] + 2.0 < DAC_GND_Y < cbias[3] - 2.0:
-    sys.exit('the DAC gnd strap misses cbias')
-west_frame, east_frame = amp.west_frame, amp.east_frame
-box(top, METAL5, cbias[2] - 1.0, DAC_GND_Y - 1.0, west_frame[0] - 1.0, DAC_GND_Y + 1.0)
-hwire(top, METAL4, west_frame[0] - 2.5, centre(east_frame) + 0.5, DAC_GND_Y, 1.5)
-for x in (west_frame[0] - 2.0, centre(east_frame)):
-    via(top, METAL4, METAL5, x, DAC_GND_Y, 2, 2)
+y = centre(cbias[1::2])
+box(top, METAL5, cbias[2] - 1.0, y - 1.0, plate.left + 1.0, y + 1.0)
 
-# Take vcc from the east end of the DAC's well-tie rail along the north edge to
-# the second stage, and from its west end down to the decoupling
+# Take vcc from the east end of the DAC's well-tie rail to the decoupling's top plates on TopMetal1,
+# and on from there to R_LD's foot
 layer, (x1, y1, x2, y2) = dac_pins['vcc']
 vcc_y = (y1 + y2) / 2
 rail_end = x2 - 1.5
-via(top, METAL2, METAL4, rail_end, vcc_y, 2, 2)
-box(top, METAL4, rail_end - 0.35, amp.vcc_route[0], rail_end + 0.35, vcc_y + 0.3)
-box(top, METAL4, rail_end - 0.35, amp.vcc_route[0], amp.vcc_strap[1], amp.vcc_route[1])
-via(top, METAL2, TOPMETAL1, x1 + 3.0, vcc_y - 0.3, 2, 2, (2, 1))
+via(top, METAL2, TOPMETAL1, rail_end, vcc_y, 2, 2, (2, 1))
+box(top, TOPMETAL1, rail_end - 1.0, vcc_y - 0.8, upper.left + 2.0, vcc_y + 1.0)
+foot_x, foot_y = amp.rld_foot
+box(top, TOPMETAL1, upper.right - 2.0, foot_y - 3.0, foot_x + 2.0, foot_y + 1.0)
 
-# Put the supply decoupling under the DAC, vcc down the west edge and gnd from cgate's bottom plate
-cdec = lna_amp.draw_decoupling(top, dx, dac_box.bottom + dy - MIM_GAP)
-box(top, TOPMETAL1, x1 + 2.18, cdec[0][1].top - 2.0, x1 + 5.0, vcc_y + 0.52)
-cgate = dac_pins['cgate'][1]
-tab = [(max(plate.left, cgate[0]) + 1.0, min(plate.right, cgate[2]) - 1.0) for plate, _ in cdec
-       if plate.right > cgate[0] + 4.0]
-box(top, METAL5, tab[0][0], cdec[0][0].top - 1.0, tab[0][1], cgate[1] + 1.0)
-
-# Bring lg and rfin down to the south edge, next to each other
-south = top.dbbox().bottom
-cin = amp.cin
-lg_strap = (cin[-1][0].right - 6.0, cin[-1][0].right)
-box(top, METAL5, lg_strap[0], south, lg_strap[1], cin[-1][0].bottom + 1.0)
-pins['lg'] = (METAL5, (lg_strap[0], south, lg_strap[1], south + PIN_DEPTH))
-rfin_x = amp.c2_top.center().x
-box(top, TOPMETAL1, rfin_x - 3.0, south, rfin_x + 3.0, amp.c2_top.bottom + 2.0)
-pins['rfin'] = (TOPMETAL1, (rfin_x - 3.0, south, rfin_x + 3.0, south + PIN_DEPTH))
+# Drop iref and the trim lines to the south edge in the lane beside Cin, and vcc from the lower decoupling unit
+south = min(dac_box.bottom + dy, cdec[-1][0].bottom)
+lower = cdec[-1][1]
+box(top, TOPMETAL1, lower.center().x - 5.0, south, lower.center().x + 5.0, lower.bottom + 2.0)
+pins['vcc'] = (TOPMETAL1, (lower.center().x - 5.0, south, lower.center().x + 5.0, south + PIN_DEPTH))
+for k, name in enumerate(('iref', 'trim3', 'trim2', 'trim1', 'trim0')):
+    x = amp.input_east + 1.0 + k * PIN_PITCH
+    y = pin_y(name)
+    box(top, METAL4, x - 0.2, y - 0.15, dx + 0.5, y + 0.15)
+    via(top, METAL3, METAL4, x, y)
+    box(top, METAL3, x - 0.15, south, x + 0.15, y + 0.2)
+    pins[name] = (METAL3, (x - 0.15, south, x + 0.15, south + PIN_DEPTH))
 
 # Label every port on its metal, in the top cell
 for name, (layer, (x1, y1, x2, y2)) in sorted(pins.items()):

@@ -1,15 +1,15 @@
 # Bias trim DAC
 from drawing import (GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PLATE_MARGIN, PSD, THICKOX, TOPMETAL1,
-                     box, heads, hwire, mim, pcell, place, resistor, snap, um, via, vwire)
+                     box, heads, hwire, mim, pcell, place, resistor, stripe_length, um, via, vwire)
 
 # MIM sizes (um), the mirror's cb0 and cbias with the DAC's own cgate
 CB0_SIZE = 26.0
 CBIAS_SIZE = 36.0
 CGATE_SIZE = 40.0
 
-# Resistor sizes, width and length (um), the mirror's R_B0 and R_B1 with the gate filter
+# Resistor sizes, width and length (um), the mirror's R_B0 with the gate filter
 RB = (1.0, 10.0)
-RB0_UNITS = 4
+RB0_UNITS = 8
 RGATE = (0.5, 288.0)
 RGATE_BENDS = 5
 
@@ -24,9 +24,15 @@ ARRAY_PATTERN = ['XXXXXXXXXMKMKMX',
                  'XODOBDRARDBODOX',
                  'XOCOXDOXODXOCOX',
                  'XXXXXXXXXXXXXXX']
-FOLD_DIODES = (3, 10, 17, 24)
-FOLD_FEED = 13
-FOLD_UNITS = 28
+
+# PMOS fold row: the output units, the four diodes spread evenly about the
+# row's centre and the stack feed unit at the centre
+FOLD_OUTPUTS = 13
+FOLD_UNITS = FOLD_OUTPUTS + 5
+FOLD_CENTRE = (FOLD_UNITS - 1) / 2
+FOLD_DIODES = tuple(sorted(round(FOLD_CENTRE + side * FOLD_CENTRE * spread) for side in (-1, 1)
+                           for spread in (0.75, 0.25)))
+FOLD_FEED = int(FOLD_CENTRE)
 
 NMOS_PITCH_X, NMOS_PITCH_Y = 5.2, 8.6
 PMOS_PITCH = 3.2
@@ -41,11 +47,8 @@ NMOS_SOURCE, NMOS_DRAIN, NMOS_GATE = 0.15, 4.53, 2.34
 PMOS_SOURCE, PMOS_DRAIN, PMOS_GATE = 0.15, 2.53, 1.34
 SWITCH_SOURCE, SWITCH_DRAIN, SWITCH_GATE = 0.15, 0.66, 0.405
 
-# Stripe length of the bent gate filter resistor. The PCell counts each bend
-# as 2 w / kappa + ps of length, so the stripes are cut to give the schematic's
-# l with the bends included.
-BEND_LENGTH = 2 * (RGATE[0] + 0.006) / 1.85 + 0.18
-FILTER_STRIPE = snap((RGATE[1] - RGATE_BENDS * BEND_LENGTH) / (RGATE_BENDS + 1))
+# Stripe length of the bent gate filter resistor
+FILTER_STRIPE = stripe_length(RGATE, RGATE_BENDS)
 
 
 def channel_track(k):
@@ -280,14 +283,18 @@ def draw_dac(parent):
     cb0_x, cb0_y = caps_x + 0.6, cbias_y - 0.6 - 2.0 - 0.6 - CB0_SIZE
     place(parent, pcell('cmim', w=um(CBIAS_SIZE), l=um(CBIAS_SIZE)), cbias_x, cbias_y)
     place(parent, pcell('cmim', w=um(CB0_SIZE), l=um(CB0_SIZE)), cb0_x, cb0_y)
-    res_x = [caps_x + CB0_SIZE + 2.6 + RB_PITCH * k for k in range(RB0_UNITS + 1)]
+    res_x = [caps_x + CB0_SIZE + 2.6 + RB_PITCH * k for k in range(RB0_UNITS)]
     res_y = cb0_y
     bias_x = res_x[-1] + 2.2
     right_edge = max(caps_x + CBIAS_SIZE + 1.2, pmos_right + 3.3, bias_x + 1.1)
 
-    # Run bias from the PMOS drains to the right edge, both top plates and the resistors
+    # Run bias from the PMOS drains to the right edge, both top plates and the resistors,
+    # and up past the row's west end on Metal4 to the mirror
     hwire(parent, METAL2, pmos_x + 2.0, right_edge, bias_y, 1.2)
-    pins['bias'] = (METAL2, (right_edge - 1.0, bias_y - 0.6, right_edge, bias_y + 0.6))
+    bias_tap = pmos_x + 2.6
+    via(parent, METAL2, METAL4, bias_tap, bias_y, 2, 2)
+    vwire(parent, METAL4, bias_tap, bias_y - 0.5, tap_y + 1.0, 0.6)
+    pins['bias'] = (METAL4, (bias_tap - 0.3, tap_y, bias_tap + 0.3, tap_y + 1.0))
     via(parent, METAL2, TOPMETAL1, cbias_x + CBIAS_SIZE / 2, bias_y, 2, 2, (1, 2))
     box(parent, TOPMETAL1, cbias_x + CBIAS_SIZE / 2 - 0.82, cbias_y + CBIAS_SIZE - 1.0,
         cbias_x + CBIAS_SIZE / 2 + 0.82, bias_y)
@@ -297,8 +304,7 @@ def draw_dac(parent):
     via(parent, METAL3, TOPMETAL1, bias_x, top_plate_y, 2, 2)
     box(parent, TOPMETAL1, cb0_x + CB0_SIZE - 1.0, top_plate_y - 0.82, bias_x, top_plate_y + 0.82)
 
-    # Place R_B0's units and R_B1 in a row, R_B1 last and R_B0 folded back from
-    # the bias end, whose unit shares R_B1's foot
+    # Place R_B0's units in a row, folded back from the bias end
     rb_heads = heads(rb_cell)
     for x in res_x:
         place(parent, rb_cell, x, res_y)
@@ -306,10 +312,8 @@ def draw_dac(parent):
         head = rb_heads[1 - unit % 2]
         left = res_x[RB0_UNITS - 2 - unit]
         box(parent, METAL1, left + head.left, res_y + head.bottom, left + RB_PITCH + head.right, res_y + head.top)
-    box(parent, METAL1, res_x[RB0_UNITS - 1] + 0.02, res_y - 0.43, bias_x + 0.145, res_y - 0.13)
+    box(parent, METAL1, res_x[-1] + 0.02, res_y - 0.43, bias_x + 0.145, res_y - 0.13)
     via(parent, METAL1, METAL3, bias_x, res_y - 0.28, 2, 2)
-    box(parent, METAL1, res_x[-1] + 0.02, res_y + 10.13, right_edge, res_y + 10.43)
-    pins['b1'] = (METAL1, (right_edge - 1.0, res_y + 10.13, right_edge, res_y + 10.43))
 
     # Join base at the last R_B0 foot and cb0's bottom plate, out on Metal2
     base_y = cb0_y - 1.1

@@ -58,7 +58,7 @@ Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (
 | Noise figure, band average (stretch) | at most 4.5 dB | 4.68 dB, slow_hot | extracted core | missed |
 | S11, worst in band (stretch) | at most -10 dB | -8.10 dB, slow_cold | extracted core | missed |
 
-The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 161 devices and 17 ports, 1513 fF of extracted wiring, the transient gain at 6 GHz on the extraction, and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF PASS too. What stays open is listed in `signoff/pending`, which CI prints: the two stretch rows, two faults of the sign-off command (marked 'tool:') and the S11 miss at the crossings, which no sign-off row judges.
+The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 135 devices and 21 ports, 1288 fF of extracted wiring, the transient gain at 6 GHz on the extraction, and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF PASS too. What stays open is listed in `signoff/pending`, which CI prints: the two stretch rows, two faults of the sign-off command (marked 'tool:') and the S11 miss at the crossings, which no sign-off row judges.
 
 Margins are thin: 0.11 dB of noise figure at slow_hot and 0.10 dB of S11 at slow_cold. A design aim before drawing was S11 of -9.5 dB or less and a noise figure of 5.4 dB or less at every corner; it was not reached. With the coils' Q fixed at 7, a smaller Cp buys noise figure at the cost of S11 almost one for one (runs of `signoff sim signoff/lna.toml noise` and `sparam` at slow_hot on the extracted core, with a target of 8.7 mA: Cp of 16.6 against 17.2 um moved the noise figure by -0.21 dB and S11 by +0.25 dB), so the sign-off figures sit on that frontier, with the route resistance estimated on the high side (see Extraction).
 
@@ -70,19 +70,23 @@ The crossings of the ranges that are not corners (slow HBTs with fast passives a
 
 ![The drawn core](doc/lna_core.png)
 
-The core is 456.6 by 191.4 um (87,391 um2 of drawn area in the sign-off's figure lna_core.area_um2). The layout scripts place the kit's PCells for every device of lna_core and join them with straight straps on named metals, with no router. There is one script for each block of netlist/, and layout/lna_core.py runs them, draws the joins between them and labels the ports. `make layout` writes build/gds/lna_core.gds, which is never committed. Every port is labelled on metal in the top cell with lna_core's port names.
+The core is 391.2 by 164.5 um (64,368 um2 of drawn area in the sign-off's figure lna_core.area_um2). The layout scripts place the kit's PCells for every device of lna_core and join them with straight straps on named metals, with no router. There is one script for each block of netlist/, and layout/lna_core.py runs them, draws the joins between them and labels the ports. `make layout` writes build/gds/lna_core.gds, which is never committed. Every port is labelled on metal in the top cell with lna_core's port names.
 
-- Q1 and Q_B share one array of 4 rows of 12 units, each row dummy, Q1, Q1, Q_B, Q1, Q1, Q1, Q1, Q_B, Q1, Q1, dummy, all in one orientation, so that the mirror sits among the units it copies and at their temperature. Each R_EB lies just above its Q_B.
-- The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 input and 23 output units are interleaved in one row.
-- Q1's emitters rise to a TopMetal2 sheet that runs to the e1 pin, and the gnd pin's TopMetal1 sheet runs down to the Cby plates. The b1 straps run on Metal3 between the rows, away from the c1 straps on Metal2, so that b1 to c1 is about 1.4 fF on the extraction.
-- Cin (two 63 um units) sits under the array with its bottom plate on lg, so that its plate's capacitance to substrate loads lg rather than Q1's base; C_G and Cout turn their bottom plates to g2 and pk in the same way.
+The pins that meet a coil or a strap lie on the north edge, from west to east cin, lg, e1, c1, g2, gnd, gby, cby, e2, b2, c2 and ld2. rfin and gc2 are on the west edge beside Cin, rfout is on the east edge, and vcc, iref and the trim pins are on the south edge.
+
+- Q1 and Q_B share one array of 3 rows of 11 units, each row dummy, four Q1, Q_B, four Q1, dummy, all in one orientation, so that the mirror sits among the units it copies and at their temperature. Each R_EB lies just above its Q_B.
+- The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 diodes, 13 output units and stack feed unit are interleaved in one row.
+- The lg pin is the top of a Metal3 trunk down the west side of the array, which feeds one Metal3 strap under each row, away from the c1 straps on Metal2. Q_B's base runs down its own column on Metal5 rather than along the rows, so that lg sees little but e1 and the substrate. Cp sits under the array with its top plate on lg.
+- Q1's emitters rise to a TopMetal2 sheet that runs to the e1 pin.
+- Q2 sits against the north edge, and its emitter rises straight to the e2 pin. Cby's top plate runs up to the cby pin beside it, and its bottom plate rises along its west side to the gby pin through a field of TopVia1. The gnd pin, next to gby, runs down to a gnd spine on Metal5 and TopMetal2 under the second stage.
+- Cin (two 63 um units) stands in its own column at the west edge, with its bottom plate on rfin and its top plate on the cin pin, and C2 hangs under it. C_G and Cout turn their bottom plates to g2 and pk.
 
 | File | Draws |
 |---|---|
-| layout/lna_core.py | the floorplan, the DAC's place, the joins between the blocks (bias, base, b1, stack, vcc, the DAC's gnd), the straps of the supply decoupling, lg and rfin, the port labels |
-| layout/lna_amp.py | the array of Q1 and Q_B units with its ties and straps, the ladder and coupling MIMs, Q2, its base stack, load, peaking and bleed, the supply decoupling units |
-| layout/lna_mirror.py | the Q_B hookups, R_EB, the bias and base buses and their trunks |
-| layout/lna_dac.py | the DAC in a cell of its own (trim_dac), together with the mirror's R_B0, R_B1, cb0 and cbias |
+| layout/lna_core.py | the floorplan, the places of the DAC and the supply decoupling, the joins between the blocks (bias, base, stack, vcc, the DAC's gnd), the pins on the south edge, the port labels |
+| layout/lna_amp.py | the array of Q1 and Q_B units with its ties, straps and lg trunk, the ladder and coupling MIMs, Cin, Q2, its base stack, load, peaking and bleed, the gnd spine, the supply decoupling units |
+| layout/lna_mirror.py | the Q_B hookups, R_EB, R_B1, the bias bus and trunk, the base drops |
+| layout/lna_dac.py | the DAC in a cell of its own (trim_dac), together with the mirror's R_B0, cb0 and cbias |
 | layout/drawing.py | the kit's PCell library, layer numbers and the helpers that every script uses (PCells, placement, boxes, wires, vias, MIMs) |
 
 Device sizes, unit counts and the array's row pattern are constants at the top of the script that draws them. The amplifier's script does not depend on the DAC's, so you can redraw the amplifier without touching the DAC.
@@ -117,7 +121,7 @@ There are two sign-off configurations. signoff/lna.toml holds every row of the s
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| C_G entered as 2.49 fF instead of 2.49 pF, in the schematic and the layout script | cg_in_femtofarads.patch | function_tt |
+| C_G sized in fF instead of pF, in the schematic and the layout script (1.14 um, the smallest MIM that the kit draws) | cg_in_femtofarads.patch | function_tt |
 | The DAC's MSB built from four units instead of eight, in the schematic and the layout script | dac_msb_four_units.patch | icc_trim |
 | Q2's base and emitter swapped in the layout script | q2_base_emitter_swapped.patch | LVS (signoff/lna_core.toml) |
 | TRIM bit order reversed in lna_ctrl | trim_bits_reversed.patch | logic_bench |
