@@ -111,5 +111,14 @@ xpo10 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo11 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo12 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 xpo13 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo14 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo15 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo16 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo17 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo18 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo19 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo20 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo21 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
+xpo22 bias fold vcc vcc sg13_hv_pmos w=20u l=2u
 
 .ends lna_dac

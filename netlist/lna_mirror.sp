@@ -6,6 +6,9 @@
 xqb1 bias base e1 gnd npn13G2 Nx=1
 xqb2 bias base e2 gnd npn13G2 Nx=1
 xqb3 bias base e3 gnd npn13G2 Nx=1
+xqb4 bias base e4 gnd npn13G2 Nx=1
+xqb5 bias base e5 gnd npn13G2 Nx=1
+xqb6 bias base e6 gnd npn13G2 Nx=1
 
 * R_EB under each unit
 * Copies the DC drop in Q1's emitter. The Ls coil (0.176 nH) has
@@ -17,6 +20,9 @@ xqb3 bias base e3 gnd npn13G2 Nx=1
 xreb1 e1 gnd gnd rppd w=12.8u l=0.5u
 xreb2 e2 gnd gnd rppd w=12.8u l=0.5u
 xreb3 e3 gnd gnd rppd w=12.8u l=0.5u
+xreb4 e4 gnd gnd rppd w=12.8u l=0.5u
+xreb5 e5 gnd gnd rppd w=12.8u l=0.5u
+xreb6 e6 gnd gnd rppd w=12.8u l=0.5u
 
 * R_B0, eight R_B1 units
 * Q1 draws eight times Q_B's base current, so R_B0 = 8 R_B1 keeps both drops
@@ -24,11 +30,7 @@ xreb3 e3 gnd gnd rppd w=12.8u l=0.5u
 xrb0a bias mid1 gnd rppd w=1u l=10u
 xrb0b mid1 mid2 gnd rppd w=1u l=10u
 xrb0c mid2 mid3 gnd rppd w=1u l=10u
-xrb0d mid3 mid4 gnd rppd w=1u l=10u
-xrb0e mid4 mid5 gnd rppd w=1u l=10u
-xrb0f mid5 mid6 gnd rppd w=1u l=10u
-xrb0g mid6 mid7 gnd rppd w=1u l=10u
-xrb0h mid7 base gnd rppd w=1u l=10u
+xrb0d mid3 base gnd rppd w=1u l=10u
 
 * R_B1 to Q1's base, 2.64 kohm for noise
 xrb1 bias b1 gnd rppd w=1u l=10u
