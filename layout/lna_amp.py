@@ -37,10 +37,10 @@ BLEED_STRIPE = 19.15
 # Other device sizes
 Q2_FINGERS = 8
 
-# Transistor array. Every row is dummy, four Q1, Q_B, four Q1, dummy, all in
-# one orientation. The row is symmetric, so Q1 and Q_B share its centre
-# without mirroring, and each R_EB lies just above its Q_B.
-ROW_PATTERN = 'DAAAABAAAAD'
+# Transistor array. Every row is dummy, two Q1, Q_B, four Q1, Q_B, two Q1,
+# dummy, all in one orientation. The row is symmetric, so Q1 and Q_B share its
+# centre without mirroring, and each R_EB lies just above its Q_B.
+ROW_PATTERN = 'DAABAAAABAAD'
 ARRAY_ROWS = 3
 UNIT_PITCH = 6.7
 ROW_PITCH = 10.5
@@ -56,8 +56,12 @@ E1_STRIP_UNITS = 4
 # stacks and of the lg strap, and crosses each Q_B on Metal1. Each piece is as
 # wide as the collectors west of it need at code 15 (0.37 mA a unit) within the
 # kit's DC limits of Metal1 and Metal2 (mA/um), and never under C1_WIDTH.
+# A crossing stays inside C1_CROSSING, between the Q_B collector and the lower
+# head of its R_EB. At a 0.05 um gap Magic's Metal1 coupling is infinite, and
+# ext2spice never returns.
 C1_STRAP = 3.1
 C1_WIDTH = 0.6
+C1_CROSSING = (1.45, 4.0)
 Q1_UNIT_CURRENT = 0.37
 METAL1_CURRENT, METAL2_CURRENT = 1.0, 2.0
 
@@ -73,7 +77,7 @@ SPINE = (-13.0, -9.0)
 PIN_GAP = 2.0
 GND_WIDTH = 6.0
 GBY_WIDTH = 6.0
-STACK_LANE = 208.0
+STACK_LANE = 214.7
 
 
 def draw_amp(top):
@@ -146,7 +150,11 @@ def draw_amp(top):
             left = x - 0.3
             for qb in [qb for qb in qb_xs if x < qb < end]:
                 box(top, METAL2, left, y + C1_STRAP, qb - 0.64, c1_top)
-                box(top, METAL1, qb - 2.56, c1_top - max(C1_WIDTH, current / METAL1_CURRENT), qb + 4.21, c1_top)
+                crossing_top = min(c1_top, y + C1_CROSSING[1])
+                crossing_bottom = crossing_top - max(C1_WIDTH, current / METAL1_CURRENT)
+                if crossing_bottom < y + C1_CROSSING[0]:
+                    sys.exit('the c1 crossing at a Q_B is too narrow for its current')
+                box(top, METAL1, qb - 2.56, crossing_bottom, qb + 4.21, crossing_top)
                 for jump_x in (qb - 1.6, qb + 3.25):
                     via(top, METAL1, METAL2, jump_x, (y + C1_STRAP + c1_top) / 2, 5, 1)
                 left = qb + 2.29

@@ -60,8 +60,11 @@ box(top, METAL4, base_x - 0.3, route_y - 0.15, lane + 0.3, route_y + 0.15)
 via(top, METAL4, METAL5, base_x, route_y, 2, 1)
 box(top, METAL5, base_x - 0.4, route_y - 0.3, base_x + 0.4, base_y)
 
-# Put the supply decoupling east of the DAC, under Cby and the spine, whose Metal5 joins its bottom plate
-cdec = lna_amp.draw_decoupling(top, dac_east + LANE_GAP, amp.cby_bottom - 0.8)
+# Put the supply decoupling east of the DAC and of the gby strap, under Cby and the spine, whose Metal5 joins
+# its bottom plate. Its top plates are vcc on TopMetal1, so they must stay east of the gnd pin and gby, which
+# come down on TopMetal1 to the spine and to Cby's plate.
+gby_east = amp.pins['gby'][1][2]
+cdec = lna_amp.draw_decoupling(top, max(dac_east, gby_east) + LANE_GAP, amp.cby_bottom - 0.8)
 plate, upper = cdec[0]
 if plate.right > amp.stack_lane - 1.0 or plate.top < amp.spine[1]:
     sys.exit('the decoupling misses the spine or runs into the stack lane')

@@ -9,7 +9,7 @@ CGATE_SIZE = 40.0
 
 # Resistor sizes, width and length (um), the mirror's R_B0 with the gate filter
 RB = (1.0, 10.0)
-RB0_UNITS = 8
+RB0_UNITS = 4
 RGATE = (0.5, 288.0)
 RGATE_BENDS = 5
 
@@ -27,7 +27,7 @@ ARRAY_PATTERN = ['XXXXXXXXXMKMKMX',
 
 # PMOS fold row: the output units, the four diodes spread evenly about the
 # row's centre and the stack feed unit at the centre
-FOLD_OUTPUTS = 13
+FOLD_OUTPUTS = 22
 FOLD_UNITS = FOLD_OUTPUTS + 5
 FOLD_CENTRE = (FOLD_UNITS - 1) / 2
 FOLD_DIODES = tuple(sorted(round(FOLD_CENTRE + side * FOLD_CENTRE * spread) for side in (-1, 1)

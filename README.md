@@ -58,7 +58,7 @@ Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (
 | Noise figure, band average (stretch) | at most 4.5 dB | 4.68 dB, slow_hot | extracted core | missed |
 | S11, worst in band (stretch) | at most -10 dB | -8.10 dB, slow_cold | extracted core | missed |
 
-The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 135 devices and 21 ports, 1288 fF of extracted wiring, the transient gain at 6 GHz on the extraction, and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF PASS too. What stays open is listed in `signoff/pending`, which CI prints: the two stretch rows, two faults of the sign-off command (marked 'tool:') and the S11 miss at the crossings, which no sign-off row judges.
+The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 146 devices and 21 ports, 1380 fF of extracted wiring, the transient gain at 6 GHz on the extraction, and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF PASS too. What stays open is listed in `signoff/pending`, which CI prints: the two stretch rows, two faults of the sign-off command (marked 'tool:') and the S11 miss at the crossings, which no sign-off row judges.
 
 Margins are thin: 0.11 dB of noise figure at slow_hot and 0.10 dB of S11 at slow_cold. A design aim before drawing was S11 of -9.5 dB or less and a noise figure of 5.4 dB or less at every corner; it was not reached. With the coils' Q fixed at 7, a smaller Cp buys noise figure at the cost of S11 almost one for one (runs of `signoff sim signoff/lna.toml noise` and `sparam` at slow_hot on the extracted core, with a target of 8.7 mA: Cp of 16.6 against 17.2 um moved the noise figure by -0.21 dB and S11 by +0.25 dB), so the sign-off figures sit on that frontier, with the route resistance estimated on the high side (see Extraction).
 
@@ -70,13 +70,13 @@ The crossings of the ranges that are not corners (slow HBTs with fast passives a
 
 ![The drawn core](doc/lna_core.png)
 
-The core is 391.2 by 164.5 um (64,368 um2 of drawn area in the sign-off's figure lna_core.area_um2). The layout scripts place the kit's PCells for every device of lna_core and join them with straight straps on named metals, with no router. There is one script for each block of netlist/, and layout/lna_core.py runs them, draws the joins between them and labels the ports. `make layout` writes build/gds/lna_core.gds, which is never committed. Every port is labelled on metal in the top cell with lna_core's port names.
+The core is 397.9 by 164.5 um (65,470 um2 of drawn area in the sign-off's figure lna_core.area_um2). The layout scripts place the kit's PCells for every device of lna_core and join them with straight straps on named metals, with no router. There is one script for each block of netlist/, and layout/lna_core.py runs them, draws the joins between them and labels the ports. `make layout` writes build/gds/lna_core.gds, which is never committed. Every port is labelled on metal in the top cell with lna_core's port names.
 
 The pins that meet a coil or a strap lie on the north edge, from west to east cin, lg, e1, c1, g2, gnd, gby, cby, e2, b2, c2 and ld2. rfin and gc2 are on the west edge beside Cin, rfout is on the east edge, and vcc, iref and the trim pins are on the south edge.
 
-- Q1 and Q_B share one array of 3 rows of 11 units, each row dummy, four Q1, Q_B, four Q1, dummy, all in one orientation, so that the mirror sits among the units it copies and at their temperature. Each R_EB lies just above its Q_B.
-- The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 diodes, 13 output units and stack feed unit are interleaved in one row.
-- The lg pin is the top of a Metal3 trunk down the west side of the array, which feeds one Metal3 strap under each row, away from the c1 straps on Metal2. Q_B's base runs down its own column on Metal5 rather than along the rows, so that lg sees little but e1 and the substrate. Cp sits under the array with its top plate on lg.
+- Q1 and Q_B share one array of 3 rows of 12 units, each row dummy, two Q1, Q_B, four Q1, Q_B, two Q1, dummy, all in one orientation, so that the mirror sits among the units it copies and at their temperature. Each R_EB lies just above its Q_B.
+- The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 diodes, 22 output units and stack feed unit are interleaved in one row.
+- The lg pin is the top of a Metal3 trunk down the west side of the array, which feeds one Metal3 strap under each row, away from the c1 straps on Metal2. Q_B's base runs down the two Q_B columns on Metal5 rather than along the rows, so that lg sees little but e1 and the substrate. Cp sits under the array with its top plate on lg.
 - Q1's emitters rise to a TopMetal2 sheet that runs to the e1 pin.
 - Q2 sits against the north edge, and its emitter rises straight to the e2 pin. Cby's top plate runs up to the cby pin beside it, and its bottom plate rises along its west side to the gby pin through a field of TopVia1. The gnd pin, next to gby, runs down to a gnd spine on Metal5 and TopMetal2 under the second stage.
 - Cin (two 63 um units) stands in its own column at the west edge, with its bottom plate on rfin and its top plate on the cin pin, and C2 hangs under it. C_G and Cout turn their bottom plates to g2 and pk.

@@ -2,7 +2,7 @@
 
 leeward-uwb-lna is a hard-macro low-noise amplifier for the 3.1 to 10.6 GHz ultra-wideband receive path of a sensor-node chip, on IHP SG13G2 with npn13G2 HBTs. It is a two-stage current-reuse amplifier with a second-order Chebyshev ladder at its input, after Design and analysis of a UWB low-noise amplifier in the 0.18 um CMOS process (sections 2 and 3). It gives at least 10 dB of power gain across the band at every corner, with its bias current set by a 4-bit DAC and a production trim at 27 C. A trim register (lna_ctrl) holds the code, and a timed real-number model (lna_model) stands in for the amplifier in receiver studies.
 
-The macro is the drawn core (lna_core, 391.2 by 164.5 um) with six lumped coils around it (lna_coils). The coils are modelled with a Q of 7 and are not drawn. The trim register is a separate block of kit standard cells on VDDD, placed beside the macro.
+The macro is the drawn core (lna_core, 397.9 by 164.5 um) with six lumped coils around it (lna_coils). The coils are modelled with a Q of 7 and are not drawn. The trim register is a separate block of kit standard cells on VDDD, placed beside the macro.
 
 ## Pins
 
