@@ -47,10 +47,11 @@ xnext rfout next_supply 0 next_stage
 
 .subckt next_stage in supply gnd
 xcouple in base cap_cmim w=40u l=40u
-xcopy supply base gnd gnd npn13G2 Nx=8
-* The reference unit runs without self-heating. With it, its thermal node
-* went NaN at edges of the standard-cell trim register at the slow corners,
-* and the transient stopped with 'timestep too small'.
+* Both units run without self-heating. With it, their thermal nodes went NaN
+* in the trim sweep at the slow corners, the reference unit's at edges of the
+* standard-cell register and the copy's late in the code 15 step, and the
+* transient stopped with 'timestep too small'.
+xcopy supply base gnd gnd npn13G2 Nx=8 selft=0
 xreference reference reference_base gnd gnd npn13G2 Nx=1 selft=0
 xfeed supply reference gnd rppd w=2u l=8.4u
 xbias_reference reference reference_base gnd rppd w=1u l=30u

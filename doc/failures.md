@@ -74,4 +74,4 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **A comparison in the control language wrote a file.** `let pin_high = pin_level > threshold` in a .control block redirects the output to a file named after the right-hand side. The function bench uses `gt`.
 
-**The register's edges stopped the function bench at the slow corners.** With lna_ctrl in standard cells, the trim sweep stopped with 'timestep too small' at slow_hot and slow_cold, at different clock or data edges from one run to the next, after "The temperature limiting function received NaN" from the self-heating of the Q2 copy's reference unit in the mixer stand-in. Moving the clock edges off the step boundaries, slower clock edges, a transient iteration limit of 100, a shunt conductance on every node and a smaller or larger time step only moved the failure. With the stand-in replaced by a resistor the same run passed, so the reference unit now runs without self-heating (selft=0), which moves the gain at 6 GHz by 0.003 dB, and every corner runs.
+**The register's edges stopped the function bench at the slow corners.** With lna_ctrl in standard cells, the trim sweep stopped with 'timestep too small' at slow_hot and slow_cold, at different clock or data edges from one run to the next, after "The temperature limiting function received NaN" from the self-heating of the Q2 copy's reference unit in the mixer stand-in. Moving the clock edges off the step boundaries, slower clock edges, a transient iteration limit of 100, a shunt conductance on every node and a smaller or larger time step only moved the failure. With the stand-in replaced by a resistor the same run passed, so the reference unit now runs without self-heating (selft=0), which moves the gain at 6 GHz by 0.003 dB, and every corner runs. The core redrawn with six Q_B units brought the same NaN back in the copy itself, 1.1 us into the code 15 step of the sweep at slow_hot and slow_cold with the reference current 20 % high, where nothing in the circuit moves faster than the settling bias. The copy runs without self-heating too, which moves the gain at 6 GHz by 0.01 dB.
