@@ -107,7 +107,7 @@ def supply_current(output):
     figure, axis = plt.subplots(figsize=(6.4, 3.4))
     for temperature, values in sorted(currents.items()):
         axis.plot(range(16), [values[code] for code in range(16)], marker="o", markersize=3, label=f"{temperature:g} C")
-    axis.axhline(8.5, color="k", linestyle=":", linewidth=0.8)
+    axis.axhline(8.2, color="k", linestyle=":", linewidth=0.8)
     axis.set_xlabel("Trim code")
     axis.set_ylabel("Supply current (mA)")
     axis.set_xticks(range(16))

@@ -2,7 +2,7 @@
 
 .subckt lna_amp rfin rfout vcc gnd cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2 stack
 
-* Q1, 24 unit instances at 0.28 mA each (13 % of IKF)
+* Q1, 24 unit instances at 0.26 mA each (12 % of IKF)
 * Fewer units than the current alone needs keep Q1's collector-base
 * capacitance, which the interstage multiplies onto the base, small. Units are
 * repeated rather than multiplied so that each one draws its own mismatch,

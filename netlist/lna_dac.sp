@@ -94,7 +94,7 @@ xkd3 kgate kgate gnd gnd sg13_hv_nmos w=4u l=4u
 xks1 stack kgate gnd gnd sg13_hv_nmos w=4u l=4u
 xks2 stack kgate gnd gnd sg13_hv_nmos w=4u l=4u
 
-* PMOS fold output, K = 13/4
+* PMOS fold output, K = 22/4
 * The 1 Mohm source resistance of IREF leaks about 4% of it at the 1.1 V pin, so
 * K is set with it so that the 8.2 mA target falls near the middle of the
 * range (code 7 at tt in the sign-off run).

@@ -2,7 +2,7 @@
 
 .subckt lna_mirror bias b1 gnd
 
-* Q_B units, one for every eight Q1 units at the same 0.28 mA each
+* Q_B units, one for every four Q1 units at the same 0.26 mA each
 xqb1 bias base e1 gnd npn13G2 Nx=1
 xqb2 bias base e2 gnd npn13G2 Nx=1
 xqb3 bias base e3 gnd npn13G2 Nx=1
@@ -24,8 +24,8 @@ xreb4 e4 gnd gnd rppd w=12.8u l=0.5u
 xreb5 e5 gnd gnd rppd w=12.8u l=0.5u
 xreb6 e6 gnd gnd rppd w=12.8u l=0.5u
 
-* R_B0, eight R_B1 units
-* Q1 draws eight times Q_B's base current, so R_B0 = 8 R_B1 keeps both drops
+* R_B0, four R_B1 units
+* Q1 draws four times Q_B's base current, so R_B0 = 4 R_B1 keeps both drops
 * equal.
 xrb0a bias mid1 gnd rppd w=1u l=10u
 xrb0b mid1 mid2 gnd rppd w=1u l=10u

@@ -5,10 +5,10 @@
 
 * Coils, straps and pin loads around the core
 .subckt lna_coils rfin rfout gnd cin lg e1 c1 e2 cby gby gc2 g2 b2 c2 ld2
-xl2 rfin gnd coil l=3.62n fq={coil_fq} ; L2, shunt resonator with C2 and Cin's plate
-xlg cin lgr coil l=0.697n fq={coil_fq} ; Lg, series arm with Ls and Ct
+xl2 rfin gnd coil l=3.116n fq={coil_fq} ; L2, shunt resonator with C2 and Cin's plate
+xlg cin lgr coil l=0.687n fq={coil_fq} ; Lg, series arm with Ls and Ct
 xls e1s gnd coil l=0.176n fq={coil_fq} ; Ls, real input part wT Ls
-xlld1 c1 e2 coil l=0.76n fq={coil_fq} ; L_LD1, interstage load
+xlld1 c1 e2 coil l=0.80n fq={coil_fq} ; L_LD1, interstage load
 xlg2 g2 b2r coil l=0.404n fq={coil_fq} ; L_G2, with C_G near 5.8 GHz
 xlld2 c2 ld2 coil l=0.425n fq={coil_fq} ; L_LD2, load peaking
 

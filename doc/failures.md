@@ -75,3 +75,19 @@ Each failure met while building the first cut, with its cause and the fix that i
 **A comparison in the control language wrote a file.** `let pin_high = pin_level > threshold` in a .control block redirects the output to a file named after the right-hand side. The function bench uses `gt`.
 
 **The register's edges stopped the function bench at the slow corners.** With lna_ctrl in standard cells, the trim sweep stopped with 'timestep too small' at slow_hot and slow_cold, at different clock or data edges from one run to the next, after "The temperature limiting function received NaN" from the self-heating of the Q2 copy's reference unit in the mixer stand-in. Moving the clock edges off the step boundaries, slower clock edges, a transient iteration limit of 100, a shunt conductance on every node and a smaller or larger time step only moved the failure. With the stand-in replaced by a resistor the same run passed, so the reference unit now runs without self-heating (selft=0), which moves the gain at 6 GHz by 0.003 dB, and every corner runs. The core redrawn with six Q_B units brought the same NaN back in the copy itself, 1.1 us into the code 15 step of the sweep at slow_hot and slow_cold with the reference current 20 % high, where nothing in the circuit moves faster than the settling bias. The copy runs without self-heating too, which moves the gain at 6 GHz by 0.01 dB.
+
+## Input stage re-centred for margin
+
+The attempts below were simulated on the schematic of each variant with the drawn core's extracted wire capacitance added by hand (lg 71 fF of Cin's plate, b1 53 fF, c1 59 fF, e1 53 fF and the smaller couplings), the strap estimates placed per loop, and `layout = ""` in a copy of signoff/lna.toml, by `signoff sim signoff/lna.toml sparam noise --corner C` at the five corners. Values between those runs were searched on the same decks with the trim code held. The figures are the worst over the five corners.
+
+**Q2's emitter path resonated inside the band.** With the path from Q2's emitter to Cby and Cby's ground return counted (35 pH in all, 0.5 ohm) and Cby at 20 pF, the design as signed off read S11 of -3.6 dB and 4.6 dB of ripple at tt. Cby and the path resonate near 6 GHz, so above it Q2's emitter is inductive, the inductance adds to L_LD1, the interstage resonance falls into the band and the Miller capacitance on Q1's base grows with it. Even 10 pH in all took S11 from -8.2 to -7.1 dB. The fix is the small Cby below, with the e2, cby and gby pins drawn side by side.
+
+**Cin at the pad with 32 Q1 units reached only -9.3 dB.** Cin's plate moved to rfin raised the real part at 3.1 GHz by 8 ohm, but the slope from Q1's collector-base capacitance remained (49 down to 23 ohm with no wire load on the base). A search over Cp, Ls, Lg, L2, C2, L_LD1, Cby, C_G, L_G2, Cpk and L_LD2 stopped at S11 of -9.26 dB with a noise figure of 5.86 dB, or -9.09 dB with 5.68 dB, and S21 of 10.7 dB. Fewer Q1 units are the fix.
+
+**16 Q1 units with a large Cp were flat but noisy.** With 16 units at 0.4 mA and Cp of 28 um the real part was flat within 6 % (24 ohm at tt), but the noise figure was 8.3 dB at tt, with the Q1 array 69 % of the output noise at 10.6 GHz. The collector shot noise referred to the input grows with Ct, which was 1.2 to 1.4 pF. The design uses 24 units and Cp of 13.4 um.
+
+**A large Cby defeated the small-Cby interstage.** With the other values of the design, Cby of 30, 45 and 66 um (three units) raised S21 at tt from 14.7 to 18.5, 19.4 and 19.9 dB but took S11 from -13.5 to -8.4, -6.3 and -5.2 dB, because Q2's emitter then holds at ground in the lower band and Q1 sees the full interstage gain. Cby is one 33.6 um unit (1.7 pF).
+
+**The mirror of 3 Q_B units ran out of codes with mismatch.** With Q_B at one unit for eight Q1 units and the fold at 13/4, a fast part at 1.2 times IREF with a seed 3.6 sigma high already drew 8.59 mA at code 0, and icc_trim_mismatch_iref read 6.26 % (fails). With the fold at 12/4 the row read 4.18 % and a slow seed at 0.8 times IREF ran out at code 15 (`signoff sim signoff/lna.toml trim` on the schematic). The mirror is 6 Q_B units on a 22/4 fold (3.53 %; 3.61 % with 23/4).
+
+**The power aim needed a lower target.** At 8.5 mA the power at tt was 21.76 mW. The target is 8.2 mA, which gives 20.7 mW on the schematic with the trim's rounding.
