@@ -19,6 +19,8 @@ vpace pace 0 pwl(0 0 3p 1 6p 0 r=0 td={trim_run > 0.5 ? 1 : tone_start})
 rpace pace 0 1k
 
 .control
+* The register's clock runs during the sweep (see the trim's timing)
+set trim_fine_steps
 .include $ROOT/bench/trim.sp
 
 * Power up at the corner, reset loading the stored code, then apply the tone

@@ -4,18 +4,18 @@
 
 module lna_model #(
     // Typical corner, extracted core, model bench at tt (iref_scale 1)
-    parameter real ICC_CODE0_MA    = 6.20499,
-    parameter real ICC_CODE15_MA   = 11.4261,
-    parameter real GAIN_CODE0_DB   = 12.7115,
-    parameter real GAIN_CODE15_DB  = 16.9996,
-    parameter real LOW_CODE0_DB    = 11.7476,
-    parameter real LOW_CODE15_DB   = 16.2518,
-    parameter real HIGH_CODE0_DB   = 12.1955,
-    parameter real HIGH_CODE15_DB  = 15.2829,
-    parameter real NOISE_CODE0_NV  = 0.976551,
-    parameter real NOISE_CODE15_NV = 0.856528,
-    parameter real TAU_CODE_NS     = 463.889,
-    parameter real TAU_POWER_NS    = 859.585,
+    parameter real ICC_CODE0_MA    = 5.95431,
+    parameter real ICC_CODE15_MA   = 10.9484,
+    parameter real GAIN_CODE0_DB   = 16.878,
+    parameter real GAIN_CODE15_DB  = 19.5176,
+    parameter real LOW_CODE0_DB    = 14.73,
+    parameter real LOW_CODE15_DB   = 18.5803,
+    parameter real HIGH_CODE0_DB   = 14.4848,
+    parameter real HIGH_CODE15_DB  = 16.4538,
+    parameter real NOISE_CODE0_NV  = 0.716395,
+    parameter real NOISE_CODE15_NV = 0.667075,
+    parameter real TAU_CODE_NS     = 463.151,
+    parameter real TAU_POWER_NS    = 858.448,
     parameter real UPDATE_NS       = 5.0
 ) (
     input  logic       powered,
