@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of this amplifier was reviewed before any circuit was drawn, by reading it against the requirements with hand calculations from the npn13G2 model card and the kit's corner libraries. A second reading of the plan found four more cases. The first cut was then reviewed from its netlists, benches and sign-off run, with short simulations at slow_hot, and its findings are in the second table. Each case below gives the failing case as it stood in the plan, its severity, the fix or the reason for none, and the test or run of this project that covers it. A case marked open has no fix yet and stands on the pending list of the sign-off.
+The plan of this amplifier was reviewed before any circuit was drawn, by reading it against the requirements with hand calculations from the npn13G2 model card and the kit's corner libraries. A second reading of the plan found four more cases. The first cut was then reviewed from its netlists, benches and sign-off run, with short simulations at slow_hot, and its findings are in the second table. The drawn core was reviewed last, and its findings are in the third table with the redesign of the input stage that fixed them. Each case below gives the failing case as it stood in the plan, its severity, the fix or the reason for none, and the test or run of this project that covers it. A case marked open has no fix yet and stands on the pending list of the sign-off.
 
 Findings
 --------
@@ -88,7 +88,7 @@ Smaller findings
    * - Trim quantisation is worst between codes 0 and 1.
      - With B = 17 it is 2.9 % at code 0 and falls with the code. A part at tt with the nominal reference lands on code 6, where it is 2.2 %.
    * - Cby of 10 pF is 5.1 ohm at 3.1 GHz against Q2's 1/gm' of about 10 ohm.
-     - Cby is 20 pF.
+     - Cby was 20 pF in the first cut. It is now one 1.7 pF unit, with which Q2 works partly in common base in the lower band (finding 17).
    * - The VCE1 floor left out the Q2 base-current drop of a resistive divider.
      - The diode stack replaces the divider, with an rppd in the stack that lifts VCE1 to 0.85 V (supply bench at tt, schematic). The supply bench prints VCE1 and VCE2.
 
@@ -136,3 +136,49 @@ Smaller findings of the first cut
      - The b1 link is a field of 160 vias a level, Q2's base is tapped every second finger and its emitter has twice the vias. The resistance left in the b1, e1 and b2 routes is estimated from the drawn core and placed in lna_coils (netlist/lna_top.sp gives each sum). Rows nf_max, s11_max and s21_min at every corner include it. Magic's resistance extraction can't stand in, because it lands the 32 Q1 bases on one node at R_B1's head; that item is on the pending list.
    * - The macro had no VCC decoupling and every bench drove VCC from an ideal source.
      - The core has 10 pF of MIM from VCC to GND, and every bench feeds VCC through 1 nH, 0.1 ohm and an 80 fF pad. Rows mu_min and function are measured with it.
+
+Review of the drawn core
+------------------------
+
+The drawn and signed-off core was reviewed from its netlists, benches, layout scripts and sign-off run, with short simulations on its extraction. The input stage was then redesigned and the core redrawn. Figures marked "study" come from runs of `signoff sim signoff/lna.toml sparam noise` on the extraction with the trim code held (the harness is described in doc/failures.md, Input stage re-centred for margin); the others name their run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 29 20
+
+   * - No.
+     - Failing case in the drawn core
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 15
+     - The input's real part fell by half across the band. At lg, with Lg and L2 taken out and the core trimmed (extracted core), it read 32.9 / 23.3 / 16.7 / 16.1 ohm at 3.1 / 5.6 / 8.1 / 10.6 GHz at tt, 56 % from its mean at the ends, because Cin's bottom plate (about 72 fF) and the collector-base capacitance of 32 Q1 units, which the interstage multiplies, stood as shunts on Q1's base. A second-order ladder cannot match such a load, so S11 sat at its ripple floor, -8.10 dB at slow_cold, and missed -8 dB at the slow-HBT, fast-passive crossings (-7.46 dB).
+     - serious
+     - Cin stands at the pad, with its plate on RFIN where L2 and C2 absorb it. Q1 is 24 units at 0.26 mA each with Cp of 13.4 um carrying the capacitance the ladder needs. Cby is one 1.7 pF unit, so that Q2 works partly in common base in the lower band and the interstage gain on Q1's collector is flat and low. The ladder (L2 3.116 nH, C2 8.24 um, Lg 0.687 nH) and L_LD1 (0.80 nH) were centred on the extraction. The real part now reads 47.4 / 36.8 / 36.0 / 39.9 ohm at tt (24 % from its mean; the aim was 20 %, see doc/failures.md), and S11 is -11.3 dB or less at every corner in the study.
+     - The input-impedance bench (bench/zin.sp, `make zin`, figures in the README); rows s11_max and s11_stretch at every corner; the crossing runs (doc/crossings.md).
+   * - 16
+     - Strap inductance in the wrong loop. 21 pH stood in series with Ls, though about 15 pH of it was the sheet that carries Cby's and C2's return, and the b1 route (about 20 pH) was not counted. With the strap in Ls cut to 6 pH and 20 pH on the b1 route, s11_max failed at slow_hot (-7.57 dB) and slow_cold (-7.97 dB).
+     - serious
+     - Each estimate of the redrawn core is its own element in lna_coils, in the loop whose current it carries: 3 pH in Q1's emitter path (lstrap_e1), 17 pH on the b1 route in the series arm (lstrap_b1), 1.5 pH in Q2's emitter path (lstrap_e2), 23 pH in Cby's return (lreturn_cby) and 8 pH in C2's return (lreturn_c2), each with its formula and drawn dimensions beside it, all scaled by strap_scale.
+     - Project rows s11_straps (at most -8 dB) and nf_straps (at most 6 dB) at slow_hot and slow_cold with every estimate at 0.5 and 1.5 times; tests/test_straps.py checks that each estimate joins the nodes of its loop.
+   * - 17
+     - Q2's emitter path was not counted: about 0.5 ohm of route and 35 pH of strap and ground return. With Cby at 20 pF they resonate near 6 GHz, inside the band. Counted in a study of the design as signed off, they gave S11 of -3.6 dB and 4.6 dB of ripple at tt.
+     - serious
+     - The e2, cby and gby pins stand side by side, so the path is 0.2 ohm (rroute_e2) and 1.5 pH, with 23 pH in Cby's return. Cby is 1.7 pF, whose resonance with 1.5 times the estimates and the MIM 10 % high lies near 19 GHz (tests/test_straps.py).
+     - tests/test_straps.py (test_cby_resonance_above_band, and Cby's plates on the pins of its estimates); rows s21_min, gain_ripple and s11_max with the estimates in place.
+
+Smaller findings of the drawn core
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Case
+     - Fix and what covers it
+   * - Bias overhead: 1.6 mA of the 8.5 mA target ran in Q_B, 19 %.
+     - Not removed. A mirror of 3 Q_B units ran out of trim codes with mismatch (icc_trim_mismatch_iref 6.26 %, doc/failures.md), so the mirror is 6 Q_B units, one for four Q1 units, still about 19 % of the current. The target is 8.2 mA, and the power at tt reads 20.55 mW in the study (row power).
+   * - The trim's centre leans on the bench's 1 Mohm leak across IREF (4.4 % of IREF); a reference with a different output resistance moves it by about a code.
+     - Not changed. The row icc_trim at 0.8 and 1.2 times IREF covers a shift of several codes.
+   * - The function bench stopped at slow_hot with 0.8 times IREF (ngspice "timestep too small" at a clock edge of lna_ctrl during the trim sweep, after a Q_B unit's self-heating node went to NaN).
+     - The function bench halves the sweep's largest step (bench/trim.sp, trim_fine_steps), so that each 200 ps clock edge cuts the step by a smaller ratio. Row function at every corner.

@@ -47,11 +47,11 @@ xc2 rfin gc2 cap_cmim w=8.24u l=8.24u ; shunt resonator with L2 and Cin's plate
 xq2 c2 b2 e2 gnd npn13G2 Nx=8 ; input near 60 fF, so L_LD1 rather than Q2 sets the interstage
 xcg c1 g2 cap_cmim w=35.2u l=35.2u ; series-resonant with L_G2 at 5.8 GHz
 * Cby bypasses Q2's emitter only toward the top of the band. Its 1.7 pF
-* resonates with L_LD1 near 4.5 GHz, so in the lower band Q2 also passes Q1's
+* resonates with L_LD1 near 4.3 GHz, so in the lower band Q2 also passes Q1's
 * signal current on as a common-base stage, which keeps the interstage gain,
 * and with it the Miller capacitance on Q1's base, from rising across the
-* band. With the emitter strap and its ground return (about 20 pH) it
-* resonates near 27 GHz, far above the band. Its plate returns on gby.
+* band. With the emitter strap and its ground return (about 25 pH) it
+* resonates near 25 GHz, far above the band. Its plate returns on gby.
 xcby cby gby cap_cmim w=33.6u l=33.6u
 
 * Supply decoupling

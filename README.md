@@ -17,25 +17,24 @@ The core is drawn from the kit's PCells by plain placement scripts, one for each
                            |
                 c2 ----- Q2 collector ----- Cpk --- GND
                          Q2 base --- b2 --- L_G2 --- g2 --- C_G ---+
-                         Q2 emitter - e2 --- Cby --- GND           |
+                         Q2 emitter - e2 - cby --- Cby --- gby --- GND
                            |                                       |
                          L_LD1                                     |
                            |                                       |
-                c1 ----- Q1 collector (32 units) ------------------+
-RFIN --+--- Lg --- lg --- Cin --- Q1 base b1 (Cp to Q1 emitter)
-       |                          Q1 emitter --- e1 --- Ls --- GND
-   L2 || C2
-       |
-      GND
+                c1 ----- Q1 collector (24 units) ------------------+
+RFIN --- Cin --- cin --- Lg --- lg = Q1 base (Cp to Q1 emitter)
+  |                                 Q1 emitter --- e1 --- Ls --- GND
+  +--- C2 --- gc2 --- GND
+  +--- L2 --- GND
 
-IREF --- lna_dac (TRIM[3:0], 17 + code units) --- PMOS fold x23/4 --- lna_mirror (8 Q_B units) --- R_B1 --- b1
+IREF --- lna_dac (TRIM[3:0], 17 + code units) --- PMOS fold x22/4 --- lna_mirror (6 Q_B units) --- R_B1 --- lg
 VCC ---- Rfeed --- stack --- Rstack --- two npn13G2 diodes --- GND
                    stack --- R_B2 --- b2
                    stack --- lna_dac stack sink (about 47 uA at full bias, filtered with the bias)
 e2 ----- R_bleed (52 kohm) --- GND
 ```
 
-Q1's collector current flows through L_LD1 into Q2's emitter, so both stages share one current. In band the reactance of L_LD1 is Q1's load, and its voltage drives Q2's base through L_G2 and C_G, which resonate near 5.8 GHz. Q2's rsil load is series-peaked by L_LD2 with Cpk. The six coils (L2, Lg, Ls, L_LD1, L_G2, L_LD2) sit outside the core in lna_coils as lumped models with a Q of 7, together with the inductance of the drawn emitter strap and ground return and the resistance of the drawn routes to Q1's base and emitter and Q2's base (see Extraction). Lower-case names are core pins where a coil joins.
+Q1's collector current flows through L_LD1 into Q2's emitter, so both stages share one current. In band the reactance of L_LD1 is Q1's load, and its voltage drives Q2's base through L_G2 and C_G, which resonate near 5.8 GHz. Cin, the DC block, stands at the pad, where L2 and C2 absorb its bottom plate, so that Q1's base sees no plate. Cby is small (1.7 pF), so that in the lower band Q2 works partly in common base and the interstage gain that Q1's collector-base capacitance carries back to its base stays flat and low. Q2's rsil load is series-peaked by L_LD2 with Cpk. The six coils (L2, Lg, Ls, L_LD1, L_G2, L_LD2) sit outside the core in lna_coils as lumped models with a Q of 7, together with the inductance of the drawn straps and ground returns, each in its own loop, and the resistance of the drawn routes to Q1's base and emitter and to Q2's base and emitter (see Extraction). Lower-case names are core pins where a coil, a strap or a MIM's return joins.
 
 ## Results
 
@@ -66,6 +65,20 @@ The crossings of the ranges that are not corners (slow HBTs with fast passives a
 
 ![S-parameters at the five corners](doc/s_parameters.png)
 
+## Input impedance
+
+bench/zin.sp measures the impedance that the core presents at lg, where the ladder meets Q1's bases, on the extracted core. It trims as every bench does, then opens Lg and L2 in lna_coils, holds lg at DC through 1 Gohm, drives a 1 A AC current into lg with RFIN in 50 ohm, and reads v(lg). It runs twice, as built and with c1 held at AC ground by 1 uF, which removes the interstage's feedback through Q1's collector-base capacitance. meas/zin_post.py gives the real and imaginary parts at 3.1, 5.6, 8.1 and 10.6 GHz, the mean real part and the largest distance of the real part from that mean (r_spread_pct). `make zin` runs it at tt, slow_hot and fast_cold (signoff/records/records.toml, outside CI).
+
+Real part at lg, 3.1 / 5.6 / 8.1 / 10.6 GHz, in ohm, with its spread from the mean:
+
+| Corner | Before the redesign | After | After, c1 held at AC ground |
+|---|---|---|---|
+| tt | 32.9 / 23.3 / 16.7 / 16.1 (56 %) | 47.4 / 36.8 / 36.0 / 39.9 (24 %) | 53.6 / 47.9 / 45.2 / 42.7 (14 %) |
+| slow_hot | 27.8 / 20.6 / 15.5 / 15.1 (48 %) | 42.5 / 30.1 / 28.2 / 31.3 (37 %) | 44.5 / 38.6 / 37.0 / 36.0 (16 %) |
+| fast_cold | 38.4 / 25.5 / 17.8 / 17.3 (65 %) | 50.3 / 43.7 / 45.6 / 52.3 (13 %) | 66.7 / 59.7 / 54.7 / 49.5 (16 %) |
+
+"Before" is `make zin` on the core as it was signed off before the redesign (32 Q1 units, Cin on Q1's base); "after" is `make zin` on the redrawn core. Before, the real part fell by half across the band, because Cin's bottom plate and the collector-base capacitance of 32 Q1 units, multiplied by an interstage gain that rose across the band, stood as shunts on Q1's base, and a second-order ladder matched that load no better than -8.1 dB. The redesign moved Cin to the pad, cut Q1 to 24 units at a higher current density with a smaller Cp, and made Cby small so that the interstage gain stays flat; the ladder and L_LD1 were then centred again on the extraction. The real part now stays within 24 % of its mean at tt. The aim was 20 %; doc/failures.md (Input stage re-centred for margin) has the attempts.
+
 ## Layout
 
 ![The drawn core](doc/lna_core.png)
@@ -95,9 +108,9 @@ Device sizes, unit counts and the array's row pattern are constants at the top o
 
 The sign-off extracts the drawn core with Magic and simulates the extracted netlist, with wire capacitance and no wire resistance (the sign-off's default, parasitics "c"). Magic extracts no inductance either.
 
-- Strap inductance. The e1 sheet and the ground return from Cby to the gnd pin add about 21 pH to Ls, estimated from their drawn size and placed in series with the Ls coil in lna_coils.
-- Route resistance. The routes that stand in series with the signal were estimated from the drawn core with the kit's Magic extraction rules (Metal2 to Metal5 0.088 ohm/sq, TopMetal2 0.011 ohm/sq, 9 ohm for each Via1 to Via4, 2.2 ohm for each TopVia1, 1.1 ohm for each TopVia2) and placed in lna_coils: 1.35 ohm from Cin to the Q1 bases, 0.2 ohm from the Q1 emitters to the e1 pin and 2.1 ohm from the b2 pin to Q2's base. The kit's settings for the digital flow give each via about a fifth of that resistance, so these estimates are on the high side. Not counted: about 0.5 ohm from Q2's emitter to Cby, which degenerates Q2, and the collector routes of Q1 and Q2, which stand in series with a current source.
-- Magic's resistance extraction (parasitics "rc") was tried and can't stand in: it does not see the npn13G2 terminals, and the 32 Q1 bases landed on one node at R_B1's head, 19 ohm from Cin through the bias feed, which read as a noise figure of 8.3 dB. This stands as an open item in signoff/pending.
+- Strap inductance. Each strap that carries signal current is estimated from its drawn size as a straight bar, L = 0.2 l (ln(2 l/(w + t)) + 0.5 + 0.2235 (w + t)/l) nH with l, w and t in mm, and placed in lna_coils in the loop whose current it carries: 3 pH from Q1's emitters to the e1 pin, in series with Ls (lstrap_e1); 17 pH from the lg pin along the trunk and row straps to Q1's bases, in the series arm with Lg (lstrap_b1); 1.5 pH from Q2's emitter to Cby (lstrap_e2); 23 pH in Cby's return from its bottom plate to gnd (lreturn_cby); and 8 pH in C2's return (lreturn_c2). netlist/lna_top.sp gives the drawn dimensions beside each. The parameter strap_scale moves all five at once, and the project rows s11_straps and nf_straps run the slow corners with every estimate at half and at one and a half times.
+- Route resistance. The routes that stand in series with the signal were estimated from the drawn core with the kit's Magic extraction rules (Metal2 to Metal5 0.088 ohm/sq, TopMetal2 0.011 ohm/sq, 9 ohm for each Via1 to Via4, 2.2 ohm for each TopVia1, 1.1 ohm for each TopVia2) and placed in lna_coils: 1.5 ohm from the lg pin to the 24 Q1 bases, 0.2 ohm from the Q1 emitters to the e1 pin, 1.2 ohm from the b2 pin to Q2's base and 0.2 ohm from Q2's emitter to Cby. The kit's settings for the digital flow give each via about a fifth of that resistance, so these estimates are on the high side. Not counted: the collector routes of Q1 and Q2, which stand in series with a current source.
+- Magic's resistance extraction (parasitics "rc") was tried and can't stand in: it does not see the npn13G2 terminals, and in the earlier drawing the 32 Q1 bases landed on one node at R_B1's head, 19 ohm from Cin through the bias feed, which read as a noise figure of 8.3 dB. It was not tried again on the redrawn core. This stands as an open item in signoff/pending.
 
 ## Getting started
 
@@ -115,7 +128,7 @@ make tt       # draws the core, builds the trim register, simulates every bench 
 make check    # runs the tests and the whole sign-off of both configurations, as CI does (.ci/run)
 ```
 
-`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make rtl` compiles lna_ctrl for Icarus and synthesises it into kit standard cells (build/lna_ctrl.v and its SPICE netlist build/lna_ctrl.sp, written by rtl/cells_to_spice.py), and `make flow` takes it through the OpenROAD flow. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the datasheet's curves from runs at the five corners. Three records run outside CI, and the datasheet gives their results: `make iip3` (two-tone IIP3 at 6 GHz at tt), `make yield` (the trim on 100 mismatch samples at both reference extremes, about 20 minutes) and `make crossings` (every bench once at each crossing of the specification's ranges that is not a corner, about an hour, see doc/crossings.md). The records use signoff/records/records.toml and signoff/crossings/crossings.toml, which include signoff/lna.toml.
+`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make rtl` compiles lna_ctrl for Icarus and synthesises it into kit standard cells (build/lna_ctrl.v and its SPICE netlist build/lna_ctrl.sp, written by rtl/cells_to_spice.py), and `make flow` takes it through the OpenROAD flow. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the datasheet's curves from runs at the five corners. Four records run outside CI, and the datasheet gives their results: `make iip3` (two-tone IIP3 at 6 GHz at tt), `make yield` (the trim on 100 mismatch samples at both reference extremes, about 20 minutes), `make zin` (the input impedance at lg at tt, slow_hot and fast_cold, see Input impedance) and `make crossings` (every bench once at each crossing of the specification's ranges that is not a corner, about an hour, see doc/crossings.md). The records use signoff/records/records.toml and signoff/crossings/crossings.toml, which include signoff/lna.toml.
 
 There are two sign-off configurations. signoff/lna.toml holds every row of the specification and runs each on the extracted core. signoff/lna_core.toml judges the drawn core itself (DRC, LVS, extraction) with the function row on its extraction. Four faults are planted, each a patch in tests/faults that the sign-off applies to a copy of the project:
 
@@ -146,7 +159,7 @@ The IREF pin sits at the gate voltage of an hv NMOS diode, 1.04 to 1.15 V over t
 
 ## Bias and trim
 
-The DAC output is proportional to 17 + code, so code 15 gives 1.88 times code 0 and one step is 4.3 % of the nominal setting. The PMOS fold multiplies it by 23/4 into the mirror, whose 8 Q_B units (a quarter of Q1's 32) run at Q1's current density. The supply current target is 8.5 mA. By design about 6.4 mA of it runs in the Q1 and Q2 stack and 1.6 mA in Q_B, and the rest in the fold, the DAC and the Q2 base stack.
+The DAC output is proportional to 17 + code, so code 15 gives 1.88 times code 0 and one step is 4.3 % of the nominal setting. The PMOS fold multiplies it by 22/4 into the mirror, whose 6 Q_B units (one for four of Q1's 24) run at Q1's current density. The supply current target is 8.2 mA. By design about 6.2 mA of it runs in the Q1 and Q2 stack (0.26 mA a unit) and 1.6 mA in Q_B, and the rest in the fold, the DAC and the Q2 base stack. A part at tt with the nominal reference trims to code 7.
 
 The trim works as production does. At 27 C and VCC = 2.5 V it powers the amplifier up, waits 5 us for the bias, steps TRIM through the 16 codes every 1.5 us, averages the supply current over the second half of each step and keeps the code nearest the target. The steps are long because a code change kicks the DAC's filtered gate node (see below) and the kick dies away with its 550 ns. It then holds that code at the corner's supply and temperature. If the target lies outside the currents of codes 0 and 15, it says so and keeps the end code.
 
@@ -186,9 +199,9 @@ Q2's base stack is fed from VCC, so it is on before the bias. To keep VCE2 withi
 
 Every bench that biases the amplifier runs the shared trim of `bench/trim.sp` first. Each instantiates the extracted lna_core and lna_coils (bench/fixture.sp). VCC comes through the bond wire and pad, IREF comes from a current source with 1 Mohm and 1 pF across it, and RFOUT is loaded with 50 ohm and a copy of Q2 on its own supply. The function bench drives the trim pins from lna_ctrl as its netlist of kit standard cells, clocked at 2 MHz (bench/trim_register.sp). The other benches drive them from sources through sg13g2_buf_1 cells on VDDD (bench/trim_pins.sp), because their AC and noise analyses start from an operating point, which leaves a latch undefined.
 
-The records run outside CI: iip3 (bench/iip3.sp with meas/iip3.py), yield (meas/trim_yield.py, summarised by meas/yield_summary.py) and codes (bench/codes.sp, the current against code at three temperatures for the datasheet).
+The records run outside CI: iip3 (bench/iip3.sp with meas/iip3.py), yield (meas/trim_yield.py, summarised by meas/yield_summary.py), zin (bench/zin.sp with meas/zin_post.py, the input impedance at lg as built and with c1 held at AC ground) and codes (bench/codes.sp, the current against code at three temperatures for the datasheet).
 
-The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), the trim's choice of code on a stand-in with a known current per code, the coil model's Q of 7.0 at its chosen frequency with a DC resistance that does not move with it, the model bench's settling times, noise density and parameters against known signals, the model's equations in Icarus at a known code, the logic benches' counts, the cell netlister, the yield summary and the IIP3 extrapolation.
+The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), the trim's choice of code on a stand-in with a known current per code, the coil model's Q of 7.0 at its chosen frequency with a DC resistance that does not move with it, the model bench's settling times, noise density and parameters against known signals, the model's equations in Icarus at a known code, the logic benches' counts, the cell netlister, the yield summary, the IIP3 extrapolation, the input-impedance reduction against a known RC at lg, and the place of each strap estimate in lna_coils with Cby's self-resonance above the band.
 
 ## Documents
 

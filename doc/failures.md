@@ -42,6 +42,8 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **The mixer stand-in drew 5.71 mA against Q2's 5.06 mA.** Its feed resistor was too short. It was lengthened so that the copy runs at Q2's current density within 10 % over the corners.
 
+**The function bench stopped at slow_hot with 0.8 times IREF.** In CI on the redrawn core (before the coils were re-centred on the extraction) ngspice stopped during the trim sweep at 19.125 us, a rising edge of lna_ctrl's clock, with "timestep too small" at a Q_B unit after its self-heating node read NaN. The same deck with 1 ns clock edges stopped at 8.25 us; with the sweep's largest step halved from 37.5 to 18.75 ns it ran and gave 15.78 dB (`signoff sim signoff/lna.toml function --corner slow_hot --at iref_scale=0.8`, and ngspice on that run's deck). Each 200 ps edge cut the gear step by a ratio of about 200, which the halved step makes smaller. The function bench, the only one that clocks the register during the sweep, sets trim_fine_steps, and the shared trim code halves the step for it; the other benches keep 37.5 ns.
+
 **A dead supply failed without saying why.** The trim stopped ngspice with a non-zero exit, and the trim command reported only the exit code. It now reports the simulator's own error line first.
 
 ## Review of the first cut and the drawn core
@@ -91,3 +93,5 @@ The attempts below were simulated on the schematic of each variant with the draw
 **The mirror of 3 Q_B units ran out of codes with mismatch.** With Q_B at one unit for eight Q1 units and the fold at 13/4, a fast part at 1.2 times IREF with a seed 3.6 sigma high already drew 8.59 mA at code 0, and icc_trim_mismatch_iref read 6.26 % (fails). With the fold at 12/4 the row read 4.18 % and a slow seed at 0.8 times IREF ran out at code 15 (`signoff sim signoff/lna.toml trim` on the schematic). The mirror is 6 Q_B units on a 22/4 fold (3.53 %; 3.61 % with 23/4).
 
 **The power aim needed a lower target.** At 8.5 mA the power at tt was 21.76 mW. The target is 8.2 mA, which gives 20.7 mW on the schematic with the trim's rounding.
+
+**The real part at lg stayed 24 % from its mean at tt.** The aim was 20 %. As built it was 56 % (32.9 down to 16.1 ohm). With Cin at the pad and 32 Q1 units it ran from 49 down to 23 ohm in the study. With 16 units and Cp of 28 um it was flat within 6 %, but the noise figure was 8.3 dB. With the design's 24 units the input-impedance bench reads 47.4 / 36.8 / 36.0 / 39.9 ohm at 3.1 / 5.6 / 8.1 / 10.6 GHz at tt on the extraction, 24.3 % from the mean of 38.1 ohm (`make zin`; slow_hot 37.3 %, fast_cold 12.9 %). With c1 held at AC ground the same bench reads 14.4 %, so what is left is the interstage's feedback through Q1's collector-base capacitance, which lowers the real part most in mid-band. S11 is -11.3 dB or less at every corner, so the design keeps the 24 units.
