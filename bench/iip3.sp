@@ -8,7 +8,7 @@
 * Drive two equal tones at 5.98 and 6.02 GHz from 50 ohm
 * tone_power is the available power of each tone in dBm. The tones stay off
 * during the trim sweep, whose steps they would shrink.
-.param tone_low=5.98e9 tone_high=6.02e9 tone_start=5.5u tone_power=-40
+.param tone_low=5.98e9 tone_high=6.02e9 tone_start=5.5u tone_power=-45
 .param tone_amplitude={trim_run > 0.5 ? 0 : sqrt(0.4)*pwr(10, tone_power/20)}
 vlow rfsource tone_mid dc 0 sin(0 {tone_amplitude} {tone_low} {tone_start})
 vhigh tone_mid 0 dc 0 sin(0 {tone_amplitude} {tone_high} {tone_start})
@@ -49,7 +49,9 @@ set wr_vecnames
 set numdgt=15
 
 * Power up once for each tone power and write the window
-foreach level 40 35 30
+* The gain of 18.4 dB at tt was already 0.5 dB compressed at -30 dBm a tone
+* (a run at -40, -35 and -30 dBm), so the highest level is -35 dBm.
+foreach level 45 40 35
   alterparam tone_power=-$level
   alterparam pace_start=$&record_begin
   reset

@@ -16,7 +16,7 @@ PRODUCTS = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 # hold only start-up residue and numerical noise
 EMPTY = (5.96e9, 6.00e9, 6.04e9)
 WINDOW = 50e-9
-POWERS_DBM = (-40, -35, -30)
+POWERS_DBM = (-45, -40, -35)
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 COLUMNS = ("time", "v(rfout)", "v(rfsource)")
@@ -27,7 +27,7 @@ RECORD_MARGIN = 1e-9
 
 # Limits of a trusted measurement
 # A cubic 18 dB below its IIP3 compresses by 0.4 dB, which lowers the fitted
-# slope of the fundamental by about 0.04 from -40 to -30 dBm. The slope
+# slope of the fundamental by about 0.04 over the three levels, 10 dB apart. The slope
 # tolerances pass that and a fifth-order share in IM3, and fail a product that
 # grows by 2 dB/dB or a level read with the wrong logarithm. The crossing of
 # the fitted lines moves from the lowest-power IIP3 by about half their

@@ -77,7 +77,7 @@ Real part at lg, 3.1 / 5.6 / 8.1 / 10.6 GHz, in ohm, with its spread from the me
 | slow_hot | 27.8 / 20.6 / 15.5 / 15.1 (48 %) | 42.5 / 30.1 / 28.2 / 31.3 (37 %) | 44.5 / 38.6 / 37.0 / 36.0 (16 %) |
 | fast_cold | 38.4 / 25.5 / 17.8 / 17.3 (65 %) | 50.3 / 43.7 / 45.6 / 52.3 (13 %) | 66.7 / 59.7 / 54.7 / 49.5 (16 %) |
 
-"Before" is `make zin` on the core as it was signed off before the redesign (32 Q1 units, Cin on Q1's base); "after" is `make zin` on the redrawn core. Before, the real part fell by half across the band, because Cin's bottom plate and the collector-base capacitance of 32 Q1 units, multiplied by an interstage gain that rose across the band, stood as shunts on Q1's base, and a second-order ladder matched that load no better than -8.1 dB. The redesign moved Cin to the pad, cut Q1 to 24 units at a higher current density with a smaller Cp, and made Cby small so that the interstage gain stays flat; the ladder and L_LD1 were then centred again on the extraction. The real part now stays within 24 % of its mean at tt. The aim was 20 %; doc/failures.md (Input stage re-centred for margin) has the attempts.
+"Before" is `make zin` at commit d0c4e30, on the core as it was signed off before the redesign (32 Q1 units, Cin on Q1's base); "after" is `make zin` on the redrawn core at commit a143006. Both are on the extracted core. Before, the real part fell by half across the band, because Cin's bottom plate and the collector-base capacitance of 32 Q1 units, multiplied by an interstage gain that rose across the band, stood as shunts on Q1's base, and a second-order ladder matched that load no better than -8.1 dB. The redesign moved Cin to the pad, cut Q1 to 24 units at a higher current density with a smaller Cp, and made Cby small so that the interstage gain stays flat; the ladder and L_LD1 were then centred again on the extraction. The real part now stays within 24 % of its mean at tt. The aim was 20 %; doc/failures.md (Input stage re-centred for margin) has the attempts.
 
 ## Layout
 

@@ -4,13 +4,30 @@ The five corners of the specification pair slow transistors with slow passives a
 
 ## Runs
 
-Every bench of signoff/lna.toml ran once at each crossing, on the extracted core of the design as signed off (trim target 8.5 mA, Cp 16.9 um, Ls coil 0.235 nH), with these commands for each crossing C and bench B:
+Every bench of signoff/lna.toml ran once at each crossing, on the extracted core of the redesigned input stage (24 Q1 units, Cin at the pad, Cby of 1.7 pF, trim target 8.2 mA), by `make crossings` at commit 29d8c1d (build/crossings.log, about an hour), which runs for each crossing C and bench B:
 
 ```
 signoff sim signoff/crossings/crossings.toml B --corner C --samples 0
 ```
 
-for B in sparam, noise, supply, headroom, trim and function. `make crossings` runs the same commands one after another and writes build/crossings.log (about an hour); these runs were made three crossings at a time in separate copies of the project. Each figure is the worst over the row's conditions at that crossing (iref_scale 0.8 and 1.2; the trim row also -20, 27 and 85 C; vce_max and vce_bias at 2.6 V, -20 and 85 C whatever the crossing's own supply and temperature).
+for B in sparam, noise, supply, headroom, trim and function. While it ran, the trim's read of the settled current moved from 5 ns to 50 ns steps (commit c0ef6f8), so the trim runs of the first crossings may have used either; at tt the two read the trimmed current within 0.002 % of each other. Each figure is the worst over the row's conditions at that crossing (iref_scale 0.8 and 1.2; the trim row also -20, 27 and 85 C; vce_max and vce_bias at 2.6 V, -20 and 85 C whatever the crossing's own supply and temperature).
+
+| Crossing | S21 min (dB) | ripple (dB) | NF max (dB) | NF avg (dB) | S11 max (dB) | mu min | power (mW) | VCE settled (V) | VCE bias (V) | trim error (%) | tran gain (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| slow_fastpass_cold_2v4 | 15.47 | 2.51 | 2.61 | 2.10 | -14.24 | 1.276 | 19.85 | 1.20 | 1.37 | 1.56 | 17.92 |
+| slow_fastpass_cold_2v6 | 15.55 | 2.50 | 2.61 | 2.09 | -14.17 | 1.276 | 21.68 | 1.20 | 1.37 | 1.71 | 18.00 |
+| slow_fastpass_hot_2v4 | 13.59 | 2.71 | 3.65 | 2.96 | -12.26 | 1.395 | 19.68 | 1.20 | 1.37 | 1.56 | 16.22 |
+| slow_fastpass_hot_2v6 | 13.73 | 2.68 | 3.64 | 2.96 | -12.05 | 1.395 | 21.47 | 1.20 | 1.37 | 1.71 | 16.33 |
+| fast_slowpass_cold_2v4 | 17.23 | 3.11 | 2.38 | 1.80 | -13.57 | 1.235 | 20.08 | 1.19 | 1.37 | 2.07 | 20.26 |
+| fast_slowpass_cold_2v6 | 17.30 | 3.11 | 2.37 | 1.79 | -13.53 | 1.235 | 21.99 | 1.19 | 1.37 | 3.18 | 20.33 |
+| fast_slowpass_hot_2v4 | 15.53 | 3.00 | 3.31 | 2.58 | -11.50 | 1.343 | 20.08 | 1.19 | 1.37 | 2.07 | 18.43 |
+| fast_slowpass_hot_2v6 | 15.62 | 2.98 | 3.30 | 2.57 | -11.46 | 1.343 | 21.95 | 1.19 | 1.37 | 3.18 | 18.51 |
+
+Every row holds at every crossing. S11 is -11.46 dB or less (the stretch limit of -10 dB is met too), S21 13.59 dB or more, the noise figure 3.65 dB or less, with a band average of 2.96 dB or less, and mu 1.235 or more. The rows with every strap estimate at half and one and a half times (s11_straps, nf_straps), which the crossing configuration inherits, read -11.51 dB and 3.64 dB at worst. The ripple is largest with fast HBTs and slow passives (3.11 dB, within 3.5 dB), where the gain rises most toward the top of the band. The power reads above 21 mW at 2.6 V, but the specification bounds the power at the typical corner only.
+
+## Before the redesign
+
+The first drawn core (32 Q1 units, Cin on Q1's base, Cby of 20 pF, trim target 8.5 mA, Cp 16.9 um, Ls coil 0.235 nH) ran the same commands once at each crossing, three crossings at a time in separate copies of the project:
 
 | Crossing | S21 min (dB) | ripple (dB) | NF max (dB) | NF avg (dB) | S11 max (dB) | mu min | power (mW) | VCE settled (V) | VCE bias (V) | trim error (%) | tran gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -23,15 +40,9 @@ for B in sparam, noise, supply, headroom, trim and function. `make crossings` ru
 | fast_slowpass_hot_2v4 | 13.21 | 2.23 | 5.13 | 3.93 | -8.81 | 1.348 | 20.62 | 1.19 | 1.41 | 2.39 | 13.91 |
 | fast_slowpass_hot_2v6 | 13.28 | 2.24 | 5.12 | 3.93 | -8.87 | 1.348 | 22.54 | 1.19 | 1.41 | 2.12 | 13.95 |
 
-Every block works at every crossing: the bias trims within 2.5 %, the HBTs stay within 1.41 V, the amplifier is stable with mu of 1.23 or more, and the gain at 6 GHz is 13.2 dB or more. The power reads above 22 mW at 2.6 V, but the specification bounds the power at the typical corner only, where it is 21.76 mW.
+S11 missed -8 dB at the four crossings of slow HBTs with fast passives, by up to 0.54 dB (-7.46 dB at slow_fastpass_hot_2v4), in the sweep with the coils' Q of 7 placed at 3.1 GHz. The cause was the spread of the input's real part: about wT Ls, 22 to 24 ohm in mid-band at slow_hot and falling by half across the band, which a second-order ladder matches to 50 ohm with a ripple that grows with the ratio. The slow HBT lowered wT, and the MIMs 10 % under nominal moved the ladder's resonances up against the fixed coils.
 
-## The miss: S11 with slow HBTs and fast passives
-
-S11 misses -8 dB at the four crossings of slow HBTs with fast passives, by up to 0.54 dB (-7.46 dB at slow_fastpass_hot_2v4). The worst is in the sweep with the coils' Q of 7 placed at 3.1 GHz, so that they lose less above it, at 8.2 and 10.6 GHz; with the Q placed at 5.73 GHz the same crossing gives -8.30 dB. It stands in signoff/pending.
-
-The cause is the spread of the input's real part. The input stage presents about wT Ls, 22 to 24 ohm in mid-band at slow_hot, and the second-order ladder matches that to 50 ohm with a ripple that grows as the ratio grows; a ratio of 2.3 alone gives about -8 dB. The slow HBT lowers wT, and the MIMs 10 % under nominal move the ladder's resonances up against the fixed coils, which the paired corners do not do.
-
-Attempts, each run in a copy of the project with the change made in the netlists and, for a MIM, in the layout script (`signoff sim signoff/crossings/crossings.toml sparam` at slow_fastpass_hot_2v4, slow_fastpass_cold_2v6, slow_cold, fast_cold and slow_hot, and `noise` at slow_hot), margins in dB to -8 dB for S11 and to 6 dB for the noise figure:
+Changes tried then, each in a copy of the project with the change made in the netlists and, for a MIM, in the layout script (`signoff sim signoff/crossings/crossings.toml sparam` at slow_fastpass_hot_2v4, slow_fastpass_cold_2v6, slow_cold, fast_cold and slow_hot, and `noise` at slow_hot), margins in dB to -8 dB for S11 and the noise figure against 6 dB:
 
 | Change from the design | S11 worst crossing | S11 slow_cold | S11 fast_cold | S11 slow_hot | NF slow_hot |
 |---|---|---|---|---|---|
@@ -44,4 +55,4 @@ Attempts, each run in a copy of the project with the change made in the netlists
 | Ls coil 0.28 nH, Lg 0.86 nH, C2 13.0 um | +0.07 | +0.38 | -0.06 | +0.89 | 6.09 dB |
 | Ls coil 0.26 nH, Cp 16.3 um | -0.34 | +0.01 | -0.39 | +0.32 | 5.73 dB |
 
-A larger Ls raises the real part and mends the slow crossings, but the fast corners then present too much resistance at 3.1 GHz (fast_cold reads 99 + 38j ohm there) and the noise figure at slow_hot rises above 6 dB; a smaller Cp buys the noise back only at the cost of S11 at fast_cold. No change tried held S11 at every corner and crossing with the noise figure under 6 dB, so the design keeps the corners' centring. A third ladder section, or coils with a Q above the 7 assumed here, would be the next things to try.
+None held S11 at every corner and crossing with the noise figure under 6 dB. The fix was at the cause: the redesign of the input stage made the real part flatter (see the README, Input impedance), and the runs above meet -8 dB at every crossing with 3.46 dB to spare.

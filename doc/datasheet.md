@@ -22,6 +22,23 @@ The macro is the drawn core (lna_core, 397.9 by 164.5 um) with six lumped coils 
 | write_code[3:0] | lna_ctrl | input | VDDD | code to write |
 | trim[3:0] | lna_ctrl | output | VDDD | trim code to the macro's TRIM pins |
 
+lna_core has twelve more pins, where the coils, straps and MIM returns of lna_coils join it. They carry RF and must be joined by the shortest route; netlist/lna_top.sp joins them.
+
+| Core pin | Edge | Joins | Element of lna_coils |
+|---|---|---|---|
+| cin | north | Cin's top plate to Lg | Lg (0.687 nH) |
+| lg | north | Q1's bases, Cp's top plate and the bias feed R_B1 | Lg through the b1 strap and route (17 pH, 1.5 ohm) |
+| e1 | north | Q1's emitters and Cp's bottom plate | Ls (0.176 nH) through the e1 strap and route (3 pH, 0.2 ohm) |
+| c1 | north | Q1's collectors and C_G | L_LD1 (0.80 nH) to e2 |
+| e2 | north | Q2's emitter and the bleed | L_LD1, and Cby through the e2 strap and route (1.5 pH, 0.2 ohm) |
+| cby | north | Cby's top plate | the e2 strap and route |
+| gby | north | Cby's bottom plate | Cby's return to gnd (23 pH) |
+| g2 | north | C_G's bottom plate | L_G2 (0.404 nH) |
+| b2 | north | Q2's base and the stack's feed R_B2 | L_G2 through the b2 route (1.2 ohm) |
+| c2 | north | Q2's collector and Cpk | L_LD2 (0.425 nH) to ld2 |
+| ld2 | north | R_LD and R_pk | L_LD2 |
+| gc2 | west | C2's bottom plate, beside rfin | C2's return to gnd (8 pH); L2 (3.116 nH) joins rfin |
+
 The register has one 4-bit location, so its interface is a write strobe with four data bits on the controller's clock, without an address or a serial protocol. While rst_n is low, each rising clock edge loads store_code when store_valid is high and code 6 when the store is blank, so a programmed trim returns after every reset and power cycle. A write strobe during reset is ignored. Out of reset, a rising edge with write_enable high loads write_code. The outputs change only on the clock and are defined after the first edge in reset.
 
 ## Operating conditions
@@ -83,7 +100,7 @@ Stability factor mu at the five corners, the least of the four coil sweeps at ea
 
 ![mu at the five corners](stability.png)
 
-Supply current against code at -20, 27 and 85 C (signoff sim signoff/records/records.toml codes at tt, extracted core, VCC 2.5 V, iref_scale 1). The dotted line is the 8.5 mA target:
+Supply current against code at -20, 27 and 85 C (signoff sim signoff/records/records.toml codes at tt, extracted core, VCC 2.5 V, iref_scale 1). The dotted line is the 8.2 mA target:
 
 ![Supply current against code](supply_current.png)
 
@@ -100,7 +117,7 @@ The trim runs once in production, at 27 C and VCC = 2.5 V, through the register'
 1. Power the macro up with IREF present and hold rst_n low for two clock edges. A blank store loads code 6.
 2. Wait 5 us for the bias to settle.
 3. Write the codes 0 to 15 in turn, one every 1.5 us, and average the supply current over the second half of each step. A code change kicks the DAC's filtered gate node, and the kick dies away with the filter's 550 ns, so shorter steps read the current low.
-4. Keep the code whose current is nearest 8.5 mA, and program it into the trim store with store_valid set.
+4. Keep the code whose current is nearest 8.2 mA, and program it into the trim store with store_valid set.
 
 At every later reset the register loads the stored code. The code then holds from -20 to 85 C and 2.4 to 2.6 V. In the sign-off run, the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, and the current drifts by at most 0.50 % from 27 C to either end of the temperature range. One step is about 4.3 % of the nominal setting, so the trim lands within about 2.3 % of the target before drift and mismatch.
 
@@ -108,7 +125,7 @@ At every later reset the register loads the stored code. The code then holds fro
 
 ## Trim yield
 
-`make yield` trims 100 fixed-seed mismatch samples of a slow part (slow_cold models, 2.4 V) at 0.8 times IREF and of a fast part (fast_cold models, 2.6 V) at 1.2 times, each at 27 C, and reads the supply current at -20, 27 and 85 C. The error is the worst of the three reads against the 8.5 mA target (signoff sim signoff/records/records.toml yield --samples 100, extracted core, seeds 1 to 100).
+`make yield` trims 100 fixed-seed mismatch samples of a slow part (slow_cold models, 2.4 V) at 0.8 times IREF and of a fast part (fast_cold models, 2.6 V) at 1.2 times, each at 27 C, and reads the supply current at -20, 27 and 85 C. The error is the worst of the three reads against the 8.2 mA target (signoff sim signoff/records/records.toml yield --samples 100, extracted core, seeds 1 to 100).
 
 | Part | Samples | Within 5 % | Worst error | 95th percentile | Median | Mean at -20, 27, 85 C | Sigma at -20, 27, 85 C | Codes used (samples) |
 |---|---|---|---|---|---|---|---|---|
