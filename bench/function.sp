@@ -12,6 +12,13 @@ vrf rfsource 0 dc 0 sin(0 {trim_run > 0.5 ? 0 : tone_amplitude} {tone_frequency}
 rsource rfsource rfin r=50
 rload rfout 0 r=50
 
+* A shunt of 1 Tohm on every node
+* Without it, runs at slow_hot and slow_cold stopped during the trim sweep at
+* 19.125 us, a rising edge of lna_ctrl's clock, after a Q_B unit's
+* self-heating node read NaN ("timestep too small"). The shunt draws at most
+* 2.5 pA from a node at 2.5 V and moved the gain at tt by 0.0001 dB.
+.option rshunt=1e12
+
 * Time points every 3 ps while the tone runs
 * Left to the truncation error alone, gear integration reads the gain about
 * 0.07 dB low at 6 GHz. The pacing source sits on a node of its own.
@@ -19,8 +26,6 @@ vpace pace 0 pwl(0 0 3p 1 6p 0 r=0 td={trim_run > 0.5 ? 1 : tone_start})
 rpace pace 0 1k
 
 .control
-* The register's clock runs during the sweep (see the trim's timing)
-set trim_fine_steps
 .include $ROOT/bench/trim.sp
 
 * Power up at the corner, reset loading the stored code, then apply the tone

@@ -12,15 +12,6 @@ let trim_step = 1.5u
 let trim_stop = trim_start + 16*trim_step
 let trim_max_step = trim_step/40
 
-* A bench that clocks lna_ctrl in standard cells during the sweep sets
-* trim_fine_steps. Each 200 ps clock edge then cuts the step from the 37.5 ns
-* above to picoseconds, and gear integration across that ratio drove a Q_B
-* unit's self-heating node to NaN at slow_hot (function bench, 0.8 times IREF).
-* Half the step keeps the ratio smaller.
-if $?trim_fine_steps
-  let trim_max_step = trim_step/80
-end
-
 * Keep the corner temperature
 set corner_temp = $temp
 

@@ -180,5 +180,5 @@ Smaller findings of the drawn core
      - Not removed. A mirror of 3 Q_B units ran out of trim codes with mismatch (icc_trim_mismatch_iref 6.26 %, doc/failures.md), so the mirror is 6 Q_B units, one for four Q1 units, still about 19 % of the current. The target is 8.2 mA, and the power at tt reads 20.55 mW in the study (row power).
    * - The trim's centre leans on the bench's 1 Mohm leak across IREF (4.4 % of IREF); a reference with a different output resistance moves it by about a code.
      - Not changed. The row icc_trim at 0.8 and 1.2 times IREF covers a shift of several codes.
-   * - The function bench stopped at slow_hot with 0.8 times IREF (ngspice "timestep too small" at a clock edge of lna_ctrl during the trim sweep, after a Q_B unit's self-heating node went to NaN).
-     - The function bench halves the sweep's largest step (bench/trim.sp, trim_fine_steps), so that each 200 ps clock edge cuts the step by a smaller ratio. Row function at every corner.
+   * - The function bench stopped during the trim sweep at slow corners (ngspice "timestep too small" at a rising clock edge of lna_ctrl, after a Q_B unit's self-heating node went to NaN), at slow_hot with 0.8 times IREF in one CI run and at slow_hot and slow_cold with 1.2 times in the next.
+     - The function bench puts 1 Tohm from every node to ground (option rshunt), which moves its gain at tt by 0.0001 dB. Rows function and function_tt at every corner in both configurations.

@@ -86,7 +86,7 @@ The margins are thin at two rows: 0.11 dB of noise figure at slow_hot and 0.10 d
 
 ## Curves
 
-The curves below, the IIP3 and the trim yield were run on the extracted core before the reference unit of the mixer stand-in lost its self-heating, a bench change that moved the gain at 6 GHz by 0.003 dB, and were not run again after it.
+The curves below were made by `make plots` on the extracted core, in a copy of the project at commit 29d8c1d, whose netlists and benches the final sign-off run shares.
 
 S21, S11 and S22 at the five corners (signoff sim signoff/lna.toml sparam, extracted core, iref_scale 0.8, coils with Q 7 at 5.73 GHz):
 
@@ -125,26 +125,26 @@ At every later reset the register loads the stored code. The code then holds fro
 
 ## Trim yield
 
-`make yield` trims 100 fixed-seed mismatch samples of a slow part (slow_cold models, 2.4 V) at 0.8 times IREF and of a fast part (fast_cold models, 2.6 V) at 1.2 times, each at 27 C, and reads the supply current at -20, 27 and 85 C. The error is the worst of the three reads against the 8.2 mA target (signoff sim signoff/records/records.toml yield --samples 100, extracted core, seeds 1 to 100).
+`make yield` trims 100 fixed-seed mismatch samples of a slow part (slow_cold models, 2.4 V) at 0.8 times IREF and of a fast part (fast_cold models, 2.6 V) at 1.2 times, each at 27 C, and reads the supply current at -20, 27 and 85 C. The error is the worst of the three reads against the 8.2 mA target (signoff sim signoff/records/records.toml yield --samples 100, extracted core, seeds 1 to 100, in a copy of the project at commit 29d8c1d).
 
 | Part | Samples | Within 5 % | Worst error | 95th percentile | Median | Mean at -20, 27, 85 C | Sigma at -20, 27, 85 C | Codes used (samples) |
 |---|---|---|---|---|---|---|---|---|
-| fast part, fast_cold, iref_scale 1.2 | 100 | 100 (100 %) | 3.67 % | 3.45 % | 1.46 % | +0.81, +0.46, +0.19 % | 1.59, 1.58, 1.58 % | 2 (73), 3 (27) |
-| slow part, slow_cold, iref_scale 0.8 | 100 | 100 (100 %) | 2.22 % | 1.81 % | 1.13 % | -0.07, -0.27, -0.55 % | 0.96, 0.95, 0.95 % | 12 (5), 13 (74), 14 (21) |
+| fast part, fast_cold, iref_scale 1.2 | 100 | 100 (100 %) | 3.63 % | 3.29 % | 1.54 % | +1.14, +0.82, +0.57 % | 1.45, 1.45, 1.46 % | 1 (4), 2 (52), 3 (42), 4 (2) |
+| slow part, slow_cold, iref_scale 0.8 | 100 | 100 (100 %) | 2.24 % | 1.98 % | 1.10 % | -0.07, -0.30, -0.60 % | 0.99, 0.95, 0.95 % | 12 (11), 13 (54), 14 (33), 15 (2) |
 
-Every sample lies within 5 %, and both extremes keep at least one code to spare at their end of the range (code 14 at most for the slow part, code 2 at least for the fast part).
+Every sample lies within 5 %. The fast part keeps one code to spare (code 1 at least). Two slow samples use code 15, the end of the range, and still land within the worst error above; a slow part further out in mismatch at 0.8 times IREF would run out of codes, which the trim reports.
 
 ## Linearity
 
-`make iip3` drives two equal tones at 5.98 and 6.02 GHz from a 50 ohm source into the extracted core at tt, after the production trim (code 7), at -40, -35 and -30 dBm a tone, and reads the tones and the third-order products at 5.94 and 6.06 GHz over a 50 ns window of each transient (signoff sim signoff/records/records.toml iip3 --corner tt, bench/iip3.sp and meas/iip3.py, 11 minutes).
+`make iip3` drives two equal tones at 5.98 and 6.02 GHz from a 50 ohm source into the extracted core at tt, after the production trim (code 7), at -45, -40 and -35 dBm a tone, and reads the tones and the third-order products at 5.94 and 6.06 GHz over a 50 ns window of each transient (signoff sim signoff/records/records.toml iip3 --corner tt, bench/iip3.sp and meas/iip3.py, in a copy of the project at commit 29d8c1d with the bench and script of commit 50f3d3b).
 
 | Input, each tone | Fundamental out | IM3 out, low and high side |
 |---|---|---|
-| -40 dBm | -24.83 dBm | -80.77 and -80.56 dBm |
-| -35 dBm | -19.92 dBm | -65.67 and -65.48 dBm |
-| -30 dBm | -15.20 dBm | -50.69 and -50.51 dBm |
+| -45 dBm | -26.54 dBm | -90.85 and -90.70 dBm |
+| -40 dBm | -21.57 dBm | -75.55 and -75.51 dBm |
+| -35 dBm | -16.67 dBm | -59.99 and -59.94 dBm |
 
-The input-referred IIP3 is -12.1 dBm, from the larger product at -40 dBm, with a gain of 15.2 dB at the two tones. The fitted slopes are 0.96 for the fundamental and 3.00 for the products, inside the script's checks of 1 within 0.1 and 3 within 0.3, and the crossing of the fitted lines (-12.7 dBm) agrees within 1 dB. At -25 dBm a tone the fundamental is already compressed, so that power is not used. The record gates nothing.
+The gain at the two tones is 18.5 dB. The input-referred IIP3 from the larger product at -45 dBm is -12.9 dBm; the fitted lines (slopes 0.99 for the fundamental and 3.08 for the products) cross at -14.3 dBm. The script requires the two to agree within 1 dB, and they are 1.35 dB apart, so the record's check fails: the products grow slightly faster than a cubic over these levels. Take -14.3 dBm as the IIP3 for a receiver study. An earlier run at -40, -35 and -30 dBm a tone found the fundamental 0.5 dB compressed at -30 dBm and the two figures 3 dB apart (-13.0 and -16.0 dBm), which is why the levels moved 5 dB down. The record gates nothing, and its miss stands in signoff/pending.
 
 ## Model
 
@@ -174,7 +174,7 @@ In the sign-off run the model agreed with the transistors at every corner:
 | fast_cold | 6 | 18.27 dB | 18.08 dB | 0.19 dB | 0.18 % | 0.07 dB |
 | fast_hot | 6 | 15.42 dB | 15.22 dB | 0.21 dB | 0.19 % | 0.10 dB |
 
-The model reads about 0.2 dB low at mid codes at every corner, because the gain rises less than logarithmically with the bias current towards code 15. The default parameters come from a model bench run at tt made before the mixer stand-in's reference unit lost its self-heating (the sign-off run's fit differs by at most 0.005 dB). They are ICC_CODE0_MA 6.20 and ICC_CODE15_MA 11.43 (0.348 mA a code), GAIN_CODE0_DB 12.71 and GAIN_CODE15_DB 17.00, NOISE_CODE0_NV 0.977 and NOISE_CODE15_NV 0.857 nV/rtHz, TAU_CODE_NS 464 and TAU_POWER_NS 860 (a 1 % settling of 2.1 us after a code change and 4.0 us after power-up).
+The model reads about 0.2 dB low at mid codes at every corner, because the gain rises less than logarithmically with the bias current towards code 15. The default parameters come from the model bench at tt on the redrawn core (`signoff sim signoff/lna.toml model --corner tt` at commit a143006). They are ICC_CODE0_MA 5.95 and ICC_CODE15_MA 10.95 (0.333 mA a code), GAIN_CODE0_DB 16.88 and GAIN_CODE15_DB 19.52, NOISE_CODE0_NV 0.716 and NOISE_CODE15_NV 0.667 nV/rtHz, TAU_CODE_NS 463 and TAU_POWER_NS 858 (a 1 % settling of 2.1 us after a code change and 4.0 us after power-up).
 
 ## Use in a receiver study
 

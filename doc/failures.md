@@ -42,7 +42,7 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **The mixer stand-in drew 5.71 mA against Q2's 5.06 mA.** Its feed resistor was too short. It was lengthened so that the copy runs at Q2's current density within 10 % over the corners.
 
-**The function bench stopped at slow_hot with 0.8 times IREF.** In CI on the redrawn core (before the coils were re-centred on the extraction) ngspice stopped during the trim sweep at 19.125 us, a rising edge of lna_ctrl's clock, with "timestep too small" at a Q_B unit after its self-heating node read NaN. The same deck with 1 ns clock edges stopped at 8.25 us; with the sweep's largest step halved from 37.5 to 18.75 ns it ran and gave 15.78 dB (`signoff sim signoff/lna.toml function --corner slow_hot --at iref_scale=0.8`, and ngspice on that run's deck). Each 200 ps edge cut the gear step by a ratio of about 200, which the halved step makes smaller. The function bench, the only one that clocks the register during the sweep, sets trim_fine_steps, and the shared trim code halves the step for it; the other benches keep 37.5 ns.
+**The function bench stopped during the trim sweep.** In CI on the redrawn core, the function bench stopped at slow_hot with 0.8 times IREF at 19.125 us, a rising edge of lna_ctrl's clock, with "timestep too small" at a Q_B unit after ngspice reported that its self-heating node read NaN. Slower clock edges (1 ns) moved the stop to 8.25 us. Halving the sweep's largest step let that run through, but in the next CI run the function bench of signoff/lna_core.toml, whose standard cells are extracted, stopped in the same way at slow_hot and slow_cold with 1.2 times IREF, at the same 19.125 us; neither more Newton iterations (itl4 50) nor a larger gmin helped. A shunt of 1 Tohm on every node (option rshunt) let all of those runs through, with the largest step back at 37.5 ns, and moved the gain at tt by 0.0001 dB (ngspice on the decks of those runs). The function bench carries that shunt, and the halved step is gone.
 
 **A dead supply failed without saying why.** The trim stopped ngspice with a non-zero exit, and the trim command reported only the exit code. It now reports the simulator's own error line first.
 
