@@ -38,30 +38,31 @@ Q1's collector current flows through L_LD1 into Q2's emitter, so both stages sha
 
 ## Results
 
-Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 41c24ef), which simulates every transistor row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The worst is over all five corners and every condition of the row. doc/datasheet.md has every row with its figure at tt.
+Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 10b334c with an empty HOME), which simulates every transistor row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The worst is over all five corners and every condition of the row. doc/datasheet.md has every row with its figure at tt.
 
 | Row | Limit | Worst measured | Source | Status |
 |---|---|---|---|---|
-| S21, least in band | at least 10 dB | 10.75 dB, slow_hot | extracted core | met |
-| S21 ripple in band | at most 3.5 dB | 2.40 dB, fast_cold | extracted core | met |
-| Noise figure, worst in band (290 K source) | at most 6 dB | 5.89 dB, slow_hot | extracted core | met |
-| S11, worst in band | at most -8 dB | -8.10 dB, slow_cold | extracted core | met |
-| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.239, slow_cold | extracted core | met |
-| Supply current after trim, error from target (with and without mismatch) | at most 5 % | 2.98 %, fast_cold at -20 C with mismatch | extracted core | met |
-| Power from VCC after trim | at most 22 mW (tt only) | 21.76 mW, tt | extracted core | met |
-| Largest HBT VCE at 2.6 V, settled and with the bias partly on | at most 1.5 V | 1.40 V, tt at -20 C | extracted core | met |
-| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 11.81 dB, slow_hot | extracted core and standard cells | met |
-| Model gain at 6 GHz against the transistors | at most 1 dB | 0.22 dB, slow_hot | model | met |
+| S21, least in band | at least 10 dB | 13.20 dB, slow_hot | extracted core | met |
+| S21 ripple in band | at most 3.5 dB | 3.00 dB, slow_hot | extracted core | met |
+| Noise figure, worst in band (290 K source) | at most 6 dB | 3.91 dB, slow_hot | extracted core | met |
+| S11, worst in band | at most -8 dB | -11.34 dB, fast_hot | extracted core | met |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.242, slow_cold | extracted core | met |
+| Supply current after trim, error from target (with and without mismatch) | at most 5 % | 3.15 %, fast_cold at -20 C with mismatch | extracted core | met |
+| Power from VCC after trim | at most 22 mW (tt only) | 20.87 mW, tt | extracted core | met |
+| Largest HBT VCE at 2.6 V, settled and with the bias partly on | at most 1.5 V | 1.37 V, slow_hot at 85 C | extracted core | met |
+| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 16.13 dB, slow_hot | extracted core and standard cells | met |
+| Model gain at 6 GHz against the transistors | at most 1 dB | 0.27 dB, slow_hot | model | met |
 | Trim register bench and reset test | 0 failures, 0 unknowns | 0 and 0 | Icarus | met |
 | Trim register flow, slack at slow and fast with 5 % derate, routing | no negative slack, 0 violations | 15.10 ns setup, 0.262 ns hold, 0 violations | OpenROAD | met |
-| Noise figure, band average (stretch) | at most 4.5 dB | 4.68 dB, slow_hot | extracted core | missed |
-| S11, worst in band (stretch) | at most -10 dB | -8.10 dB, slow_cold | extracted core | missed |
+| Noise figure, band average (stretch) | at most 4.5 dB | 3.12 dB, slow_hot | extracted core | met |
+| S11, worst in band (stretch) | at most -10 dB | -11.34 dB, fast_hot | extracted core | met |
+| S11 and noise figure with every strap estimate at 0.5 and 1.5 times (project rows) | at most -8 dB and 6 dB | -12.01 dB and 3.91 dB, slow_hot | extracted core | met |
 
-The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 146 devices and 21 ports, 1380 fF of extracted wiring, the transient gain at 6 GHz on the extraction, and the planted layout fault caught by LVS. Its verdict is SIGNOFF PASS. The verdict of signoff/lna.toml is SIGNOFF PASS too. What stays open is listed in `signoff/pending`, which CI prints: the two stretch rows, two faults of the sign-off command (marked 'tool:') and the S11 miss at the crossings, which no sign-off row judges.
+The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 146 devices and 21 ports, 1380 fF of extracted wiring, the transient gain at 6 GHz on the extraction (16.13 dB at worst, slow_hot), and the planted layout fault caught by LVS. Both verdicts are SIGNOFF PASS. What stays open is listed in `signoff/pending`, which CI prints: two faults of the sign-off command (marked 'tool:'), the input's real part, which misses its design aim of 20 % from its mean, and the IIP3 record's own consistency check. No row of the specification is open.
 
-Margins are thin: 0.11 dB of noise figure at slow_hot and 0.10 dB of S11 at slow_cold. A design aim before drawing was S11 of -9.5 dB or less and a noise figure of 5.4 dB or less at every corner; it was not reached. With the coils' Q fixed at 7, a smaller Cp buys noise figure at the cost of S11 almost one for one (runs of `signoff sim signoff/lna.toml noise` and `sparam` at slow_hot on the extracted core, with a target of 8.7 mA: Cp of 16.6 against 17.2 um moved the noise figure by -0.21 dB and S11 by +0.25 dB), so the sign-off figures sit on that frontier, with the route resistance estimated on the high side (see Extraction).
+Margins. The redesign of the input stage aimed, on the extraction, at S11 of -10 dB or less at every corner and -9 dB at every crossing, a noise figure of 5.5 dB or less with a band average of 4.5 dB, S21 of 11 dB or more, 21 mW or less at tt, mu of 1.2 or more, and a trim error with mismatch of 3.5 % or less. Every one is met: S11 -11.34 dB at the corners and -11.46 dB at the crossings (doc/crossings.md), a noise figure of 3.91 dB (band average 3.12 dB), S21 13.20 dB at the corners and 13.59 dB at the crossings, 20.87 mW, mu 1.242 (1.235 at the crossings) and 3.15 % with mismatch at the reference extremes. Before the redesign the same rows read -8.10 dB, 5.89 dB (band average 4.68 dB), 10.75 dB, 21.76 mW, 1.239 and 2.98 %. The gain ripple is the row with least room now (3.00 dB against 3.5 dB at slow_hot, 3.11 dB at the fast-HBT, slow-passive crossings): there the gain falls by about 3 dB from its peak near 5.5 GHz to 10.6 GHz (doc/s_parameters.png).
 
-The crossings of the ranges that are not corners (slow HBTs with fast passives and the reverse, at both temperature and supply ends) were run once outside CI and are recorded in doc/crossings.md. Every block works there, but S11 misses -8 dB with slow HBTs and fast passives, by up to 0.54 dB (-7.46 dB at 85 C and 2.4 V); that miss stands in signoff/pending with the seven changes tried.
+The crossings of the ranges that are not corners (slow HBTs with fast passives and the reverse, at both temperature and supply ends) were run once outside CI and are recorded in doc/crossings.md. Every row holds at every crossing.
 
 ![S-parameters at the five corners](doc/s_parameters.png)
 

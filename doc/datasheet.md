@@ -56,37 +56,39 @@ The core holds 10 pF of VCC decoupling. The bias settles about 5 us after power-
 
 ## Performance
 
-Each figure below comes from the sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 41c24ef, `signoff run signoff/lna.toml`) on the netlist that Magic extracts from the drawn core, inside lna_coils. The column at tt gives the worse of iref_scale 0.8 and 1.2 where a row runs at both, and the worst column covers the five corners and every condition of the row. The model row compares lna_model with the extracted transistors, and the logic rows come from Icarus and the OpenROAD flow. The sign-off's reports label the extracted netlist "schematic" (an open item, report_netlist_label).
+Each figure below comes from the sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 10b334c, `signoff run signoff/lna.toml`) on the netlist that Magic extracts from the drawn core, inside lna_coils. The column at tt gives the worse of iref_scale 0.8 and 1.2 where a row runs at both, and the worst column covers the five corners and every condition of the row. The model row compares lna_model with the extracted transistors, and the logic rows come from Icarus and the OpenROAD flow. The sign-off's reports label the extracted netlist "schematic" (an open item, report_netlist_label).
 
 | Row | Limit | At tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|
-| S21 over 3.1 to 10.6 GHz | at least 10 dB | 14.00 dB | 10.75 dB | slow_hot, iref_scale 0.8 | extracted core |
-| S21 ripple | at most 3.5 dB | 2.16 dB | 2.40 dB | fast_cold, iref_scale 1.2 | extracted core |
-| Noise figure, worst in band (290 K source) | at most 6 dB | 4.49 dB | 5.89 dB | slow_hot, iref_scale 0.8 | extracted core |
-| S11, worst in band | at most -8 dB | -8.26 dB | -8.10 dB | slow_cold, iref_scale 1.2 | extracted core |
-| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.306 | 1.239 | slow_cold, iref_scale 1.2 | extracted core |
-| Supply current after trim, error from target | at most 5 % | 2.70 % | 2.70 % | tt, -20 C, iref_scale 1.2 | extracted core |
-| Same, ten fixed-seed mismatch samples | at most 5 % | 2.32 % | 2.32 % | tt, -20 C | extracted core |
-| Same, mismatch at iref_scale 0.8 and 1.2 | at most 5 % | not run | 2.98 % | fast_cold, -20 C, iref_scale 1.2 | extracted core |
-| Power from VCC after trim | at most 22 mW at tt | 21.76 mW | 21.76 mW | tt, iref_scale 1.2 | extracted core |
-| Largest HBT VCE at 2.6 V, settled | at most 1.5 V | 1.17 V | 1.26 V | slow_hot models, -20 C | extracted core |
-| Largest HBT VCE at 2.6 V, bias from zero to 1.2 times and power-up | at most 1.5 V | 1.40 V | 1.40 V | tt, -20 C | extracted core |
-| Transient gain at 6 GHz, tt, lna_ctrl in the loop | at least 10 dB | 15.19 dB | 15.19 dB | tt | extracted core and standard cells |
-| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 15.13 dB | 11.81 dB | slow_hot, iref_scale 0.8 | extracted core and standard cells |
-| Model gain at 6 GHz against the transistors | at most 1 dB | 0.20 dB | 0.22 dB | slow_hot | model against extracted core |
+| S21 over 3.1 to 10.6 GHz | at least 10 dB | 15.66 dB | 13.20 dB | slow_hot, iref_scale 0.8 | extracted core |
+| S21 ripple | at most 3.5 dB | 2.84 dB | 3.00 dB | slow_hot, iref_scale 1.2 | extracted core |
+| Noise figure, worst in band (290 K source) | at most 6 dB | 2.91 dB | 3.91 dB | slow_hot, iref_scale 0.8 | extracted core |
+| S11, worst in band | at most -8 dB | -13.02 dB | -11.34 dB | fast_hot, iref_scale 1.2 | extracted core |
+| Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.309 | 1.242 | slow_cold, iref_scale 1.2 | extracted core |
+| Supply current after trim, error from target | at most 5 % | 2.06 % | 3.07 % | fast_cold, -20 C, iref_scale 1.0 | extracted core |
+| Same, ten fixed-seed mismatch samples | at most 5 % | 2.57 % | 2.57 % | tt, -20 C | extracted core |
+| Same, mismatch at iref_scale 0.8 and 1.2 | at most 5 % | not run | 3.15 % | fast_cold, -20 C, iref_scale 1.2 | extracted core |
+| Power from VCC after trim | at most 22 mW at tt | 20.87 mW | 20.87 mW | tt, iref_scale 1.2 | extracted core |
+| Largest HBT VCE at 2.6 V, settled | at most 1.5 V | 1.18 V | 1.26 V | slow_hot models, -20 C | extracted core |
+| Largest HBT VCE at 2.6 V, bias from zero to 1.2 times and power-up | at most 1.5 V | 1.37 V | 1.37 V | slow_hot, 85 C, iref_scale 0.8 | extracted core |
+| Transient gain at 6 GHz, tt, lna_ctrl in the loop | at least 10 dB | 18.46 dB | 18.46 dB | tt | extracted core and standard cells |
+| Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 18.43 dB | 16.13 dB | slow_hot, iref_scale 0.8 | extracted core and standard cells |
+| Model gain at 6 GHz against the transistors | at most 1 dB | 0.20 dB | 0.27 dB | slow_hot | model against extracted core |
 | Trim register bench, failures | 0 | 0 | 0 | one run | Icarus, RTL and synthesised cells |
 | Reset test, unknown outputs | 0 | 0 | 0 | one run | Icarus, RTL and synthesised cells |
-| Trim register setup slack, 5 % derate | at least 0 ns | 15.10 ns | 15.10 ns | slow Liberty (fast 15.64 ns) | OpenROAD, routed |
-| Trim register hold slack, 5 % derate | at least 0 ns | 0.262 ns | 0.262 ns | fast Liberty (slow 0.646 ns) | OpenROAD, routed |
+| Trim register setup slack, 5 % derate | at least 0 ns | 15.10 ns | 15.10 ns | slow Liberty | OpenROAD, routed |
+| Trim register hold slack, 5 % derate | at least 0 ns | 0.262 ns | 0.262 ns | fast Liberty | OpenROAD, routed |
 | Trim register routing violations | 0 | 0 | 0 | one run | OpenROAD |
-| Noise figure, band average (stretch) | at most 4.5 dB | 3.42 dB | 4.68 dB | slow_hot, iref_scale 0.8 | extracted core, missed |
-| S11, worst in band (stretch) | at most -10 dB | -8.26 dB | -8.10 dB | slow_cold, iref_scale 1.2 | extracted core, missed |
+| Noise figure, band average (stretch) | at most 4.5 dB | 2.29 dB | 3.12 dB | slow_hot, iref_scale 0.8 | extracted core |
+| S11, worst in band (stretch) | at most -10 dB | -13.02 dB | -11.34 dB | fast_hot, iref_scale 1.2 | extracted core |
+| S11 with every strap estimate at 0.5 and 1.5 times (project row, slow corners only) | at most -8 dB | not run | -12.01 dB | slow_hot, estimates 1.5 times | extracted core |
+| Noise figure with every strap estimate at 0.5 and 1.5 times (project row, slow corners only) | at most 6 dB | not run | 3.91 dB | slow_hot, estimates 0.5 times | extracted core |
 
-The margins are thin at two rows: 0.11 dB of noise figure at slow_hot and 0.10 dB of S11 at slow_cold. At the crossings of slow HBTs with fast passives, which are not corners, S11 reaches -7.46 dB (85 C, 2.4 V), and this miss is listed as open.
+Every row holds with room: 3.3 dB of S11, 2.1 dB of noise figure, 3.2 dB of S21, 1.1 mW of power and 1.9 % of trim error at the worst corner, and 0.50 dB of ripple. The crossings of slow HBTs with fast passives and the reverse meet every row too (doc/crossings.md). The input-impedance record (`make zin`, see the README) gives the real part that the core presents to the ladder at lg.
 
 ## Curves
 
-The curves below were made by `make plots` on the extracted core, in a copy of the project at commit 29d8c1d, whose netlists and benches the final sign-off run shares.
+The curves below were made by `make plots` on the extracted core, in a copy of the project at commit 29d8c1d, whose netlists and S-parameter, noise and code benches the final sign-off run (commit 10b334c) shares.
 
 S21, S11 and S22 at the five corners (signoff sim signoff/lna.toml sparam, extracted core, iref_scale 0.8, coils with Q 7 at 5.73 GHz):
 
@@ -119,7 +121,7 @@ The trim runs once in production, at 27 C and VCC = 2.5 V, through the register'
 3. Write the codes 0 to 15 in turn, one every 1.5 us, and average the supply current over the second half of each step. A code change kicks the DAC's filtered gate node, and the kick dies away with the filter's 550 ns, so shorter steps read the current low.
 4. Keep the code whose current is nearest 8.2 mA, and program it into the trim store with store_valid set.
 
-At every later reset the register loads the stored code. The code then holds from -20 to 85 C and 2.4 to 2.6 V. In the sign-off run, the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, and the current drifts by at most 0.50 % from 27 C to either end of the temperature range. One step is about 4.3 % of the nominal setting, so the trim lands within about 2.3 % of the target before drift and mismatch.
+At every later reset the register loads the stored code. The code then holds from -20 to 85 C and 2.4 to 2.6 V. In the sign-off run (commit 10b334c), the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, and the current drifts by at most 0.25 % from 27 C to either end of the temperature range. One step is about 4.3 % of the nominal setting, so the trim lands within about 2.3 % of the target before drift and mismatch.
 
 `make trim` runs the procedure once on the typical corner. The function bench runs it with lna_ctrl as its netlist of kit standard cells in the loop: power-up, reset with a blank store, the 16 writes, then a second power-up with the store holding the chosen code and the 6 GHz tone. It checks that the TRIM pins carry the chosen code at the end.
 
@@ -164,17 +166,17 @@ Its inputs are powered (VCC and IREF present) and trim[3:0], and its outputs icc
 
 The model bench (`signoff sim signoff/lna.toml model`) trims the extracted core as production does, simulates it at codes 0 and 15 and at the trimmed code at each corner, takes the parameters from codes 0 and 15, runs the model in Icarus at the trimmed code, and prints the model's gain error against the transistors at that code. The time constants are the 1 % settling times of a step between codes 0 and 15 and of the power-up, divided by ln 100.
 
-In the sign-off run the model agreed with the transistors at every corner:
+In the sign-off run (commit 10b334c) the model agreed with the transistors at every corner:
 
 | Corner | Trimmed code | Gain on the transistors | Gain of the model | Gain error | Current error | Noise density error |
 |---|---|---|---|---|---|---|
-| tt | 7 | 15.23 dB | 15.03 dB | 0.20 dB | 0.16 % | 0.09 dB |
-| slow_hot | 7 | 11.91 dB | 11.69 dB | 0.22 dB | 0.14 % | 0.12 dB |
-| slow_cold | 7 | 14.26 dB | 14.07 dB | 0.18 dB | 0.14 % | 0.08 dB |
-| fast_cold | 6 | 18.27 dB | 18.08 dB | 0.19 dB | 0.18 % | 0.07 dB |
-| fast_hot | 6 | 15.42 dB | 15.22 dB | 0.21 dB | 0.19 % | 0.10 dB |
+| tt | 7 | 18.51 dB | 18.31 dB | 0.20 dB | 0.17 % | 0.06 dB |
+| slow_hot | 7 | 16.22 dB | 15.94 dB | 0.27 dB | 0.15 % | 0.09 dB |
+| slow_cold | 7 | 17.95 dB | 17.78 dB | 0.17 dB | 0.15 % | 0.05 dB |
+| fast_cold | 7 | 20.45 dB | 20.28 dB | 0.17 dB | 0.22 % | 0.05 dB |
+| fast_hot | 7 | 18.66 dB | 18.42 dB | 0.24 dB | 0.21 % | 0.07 dB |
 
-The model reads about 0.2 dB low at mid codes at every corner, because the gain rises less than logarithmically with the bias current towards code 15. The default parameters come from the model bench at tt on the redrawn core (`signoff sim signoff/lna.toml model --corner tt` at commit a143006). They are ICC_CODE0_MA 5.95 and ICC_CODE15_MA 10.95 (0.333 mA a code), GAIN_CODE0_DB 16.88 and GAIN_CODE15_DB 19.52, NOISE_CODE0_NV 0.716 and NOISE_CODE15_NV 0.667 nV/rtHz, TAU_CODE_NS 463 and TAU_POWER_NS 858 (a 1 % settling of 2.1 us after a code change and 4.0 us after power-up).
+The model reads 0.17 to 0.27 dB low at mid codes at every corner, because the gain rises less than logarithmically with the bias current towards code 15. The default parameters come from the model bench at tt on the redrawn core (`signoff sim signoff/lna.toml model --corner tt` at commit a143006). They are ICC_CODE0_MA 5.95 and ICC_CODE15_MA 10.95 (0.333 mA a code), GAIN_CODE0_DB 16.88 and GAIN_CODE15_DB 19.52, NOISE_CODE0_NV 0.716 and NOISE_CODE15_NV 0.667 nV/rtHz, TAU_CODE_NS 463 and TAU_POWER_NS 858 (a 1 % settling of 2.1 us after a code change and 4.0 us after power-up).
 
 ## Use in a receiver study
 
