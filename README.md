@@ -140,10 +140,10 @@ There are two sign-off configurations. signoff/lna.toml holds every row of the s
 | Q2's base and emitter swapped in the layout script | q2_base_emitter_swapped.patch | LVS (signoff/lna_core.toml) |
 | TRIM bit order reversed in lna_ctrl | trim_bits_reversed.patch | logic_bench |
 
-The DAC fault leaves codes 0 to 7 alone and gives codes 8 to 15 four units fewer, so the current is no longer monotonic in the code. In a run of `signoff sim signoff/lna.toml trim model --corner tt` on a copy of the project with the patch applied, the model's current per code, fitted from codes 0 and 15, fell from 0.348 to 0.256 mA a code (code 15 from 11.43 to 10.04 mA), a slow part at 0.8 times IREF could reach only 8.02 mA at code 15 (5.6 % below the target), and icc_trim failed at iref_scale 0.8 at all three temperatures. The model row itself still held there (0.68 dB at code 7), so icc_trim is the row that this fault fails.
+The DAC fault leaves codes 0 to 7 alone and gives codes 8 to 15 four units fewer, so the current is no longer monotonic in the code. In a run of `signoff sim signoff/lna.toml trim model --corner tt` on a copy of the project at commit 10b334c with the patch applied, the model's current per code, fitted from codes 0 and 15, fell from 0.333 to 0.245 mA a code (code 15 from 10.95 to 9.63 mA), a part at tt with 0.8 times IREF reached only 7.70 mA at code 15 (6.0 % below the target at -20 C, 6.3 % at 85 C), and icc_trim failed at iref_scale 0.8 at all three temperatures. The model row still held there (0.47 dB at code 7), so icc_trim is the row that this fault fails.
 
 
-On 8 cores the whole CI run (`.ci/run` on a clean clone with an empty HOME: the tests, the layout and the trim register, then the sign-off of both configurations) took 30 min 32 s, of which the tests took 29 s. That is just over the 30 minutes that CI aims at; the largest parts are the trim row at 45 conditions with its fault rerun, and the function bench with the register in standard cells at 11 conditions in each configuration.
+On 8 cores the whole CI run (`.ci/run` on a clean clone of commit 10b334c with an empty HOME: the tests, the layout and the trim register, then the sign-off of both configurations) took 27 min 57 s. The tests took 38 s; signoff/lna.toml took about 21 minutes, of which its rows took 924 s and the reruns of its three planted faults 374 s; signoff/lna_core.toml took about 5.6 minutes, almost all of it the function row at ten conditions (332 s). The largest parts are the trim row at 195 runs (45 conditions and 150 mismatch samples) with the DAC fault's rerun, and the function bench with the register in standard cells in each configuration. The trim reads the settled current with 50 ns steps rather than 5 ns, which shortened one trim run by about 40 % at tt and moved the trimmed current by 0.002 % at tt.
 
 ## Pins
 

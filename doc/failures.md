@@ -44,6 +44,8 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **The function bench stopped during the trim sweep.** In CI on the redrawn core, the function bench stopped at slow_hot with 0.8 times IREF at 19.125 us, a rising edge of lna_ctrl's clock, with "timestep too small" at a Q_B unit after ngspice reported that its self-heating node read NaN. Slower clock edges (1 ns) moved the stop to 8.25 us. Halving the sweep's largest step let that run through, but in the next CI run the function bench of signoff/lna_core.toml, whose standard cells are extracted, stopped in the same way at slow_hot and slow_cold with 1.2 times IREF, at the same 19.125 us; neither more Newton iterations (itl4 50) nor a larger gmin helped. A shunt of 1 Tohm on every node (option rshunt) let all of those runs through, with the largest step back at 37.5 ns, and moved the gain at tt by 0.0001 dB (ngspice on the decks of those runs). The function bench carries that shunt, and the halved step is gone.
 
+**The IIP3 record failed its own check on the redesigned core.** With 18.4 dB of gain at tt, the tones at -40, -35 and -30 dBm drove the output 0.5 dB into compression at the top level, and the fitted lines crossed at -16.0 dBm against -13.0 dBm from the lowest level, 3 dB apart where the script allows 1 dB (`make iip3`). The levels moved 5 dB down, to -45, -40 and -35 dBm; the two figures are then -14.3 and -12.9 dBm, still 1.35 dB apart, because the products grow by 3.04 and 3.11 dB/dB. The check stands as it is and the record's miss is on the pending list.
+
 **A dead supply failed without saying why.** The trim stopped ngspice with a non-zero exit, and the trim command reported only the exit code. It now reports the simulator's own error line first.
 
 ## Review of the first cut and the drawn core
