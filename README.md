@@ -60,7 +60,7 @@ Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (
 
 The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 146 devices and 21 ports, 1380 fF of extracted wiring, the transient gain at 6 GHz on the extraction (16.13 dB at worst, slow_hot), and the planted layout fault caught by LVS. Both verdicts are SIGNOFF PASS. What stays open is listed in `signoff/pending`, which CI prints: two faults of the sign-off command (marked 'tool:'), the input's real part, which misses its design aim of 20 % from its mean, and the IIP3 record's own consistency check. No row of the specification is open.
 
-Margins. The redesign of the input stage aimed, on the extraction, at S11 of -10 dB or less at every corner and -9 dB at every crossing, a noise figure of 5.5 dB or less with a band average of 4.5 dB, S21 of 11 dB or more, 21 mW or less at tt, mu of 1.2 or more, and a trim error with mismatch of 3.5 % or less. Every one is met: S11 -11.34 dB at the corners and -11.46 dB at the crossings (doc/crossings.md), a noise figure of 3.91 dB (band average 3.12 dB), S21 13.20 dB at the corners and 13.59 dB at the crossings, 20.87 mW, mu 1.242 (1.235 at the crossings) and 3.15 % with mismatch at the reference extremes. Before the redesign the same rows read -8.10 dB, 5.89 dB (band average 4.68 dB), 10.75 dB, 21.76 mW, 1.239 and 2.98 %. The gain ripple is the row with least room now (3.00 dB against 3.5 dB at slow_hot, 3.11 dB at the fast-HBT, slow-passive crossings): there the gain falls by about 3 dB from its peak near 5.5 GHz to 10.6 GHz (doc/s_parameters.png).
+Margins. The redesign of the input stage aimed, on the extraction, at S11 of -10 dB or less at every corner and -9 dB at every crossing, a noise figure of 5.5 dB or less with a band average of 4.5 dB, S21 of 11 dB or more, 21 mW or less at tt, mu of 1.2 or more, and a trim error with mismatch of 3.5 % or less. Every one is met: S11 -11.34 dB at the corners and -11.46 dB at the crossings (doc/crossings.md), a noise figure of 3.91 dB (band average 3.12 dB), S21 13.20 dB at the corners and 13.59 dB at the crossings, 20.87 mW, mu 1.242 (1.235 at the crossings) and 3.15 % with mismatch at the reference extremes. The one aim missed is a real part at lg within 20 % of its mean at tt: it lies up to 24.3 % from it (see Input impedance). Before the redesign the same rows read -8.10 dB, 5.89 dB (band average 4.68 dB), 10.75 dB, 21.76 mW, 1.239 and 2.98 %. The gain ripple is the row with least room now (3.00 dB against 3.5 dB at slow_hot, 3.11 dB at the fast-HBT, slow-passive crossings): there the gain falls by about 3 dB from its peak near 5.5 GHz to 10.6 GHz (doc/s_parameters.png).
 
 The crossings of the ranges that are not corners (slow HBTs with fast passives and the reverse, at both temperature and supply ends) were run once outside CI and are recorded in doc/crossings.md. Every row holds at every crossing.
 
