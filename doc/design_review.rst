@@ -140,7 +140,7 @@ Smaller findings of the first cut
 Review of the drawn core
 ------------------------
 
-The drawn and signed-off core was reviewed from its netlists, benches, layout scripts and sign-off run, with short simulations on its extraction. The input stage was then redesigned and the core redrawn. Figures marked "study" come from runs of `signoff sim signoff/lna.toml sparam noise` on the extraction with the trim code held (the harness is described in doc/failures.md, Input stage re-centred for margin); the others name their run.
+The drawn and signed-off core was reviewed from its netlists, benches, layout scripts and sign-off run, with short simulations on its extraction. The input stage was then redesigned and the core redrawn. Figures marked "study" come from runs of `signoff sim signoff/lna.toml sparam noise` on the extraction with the trim code held (the harness is described in doc/failures.md, Input stage re-centred for margin); the others name their run. Cases 15 and 16 are findings 11 and 12 of Design review of the architecture, Review of the drawn core, and case 17 is the first of its smaller findings (Q2's emitter path).
 
 .. list-table::
    :header-rows: 1
