@@ -42,8 +42,6 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **The mixer stand-in drew 5.71 mA against Q2's 5.06 mA.** Its feed resistor was too short. It was lengthened so that the copy runs at Q2's current density within 10 % over the corners.
 
-**The function bench stopped during the trim sweep.** In CI on the redrawn core, the function bench stopped at slow_hot with 0.8 times IREF at 19.125 us, a rising edge of lna_ctrl's clock, with "timestep too small" at a Q_B unit after ngspice reported that its self-heating node read NaN. Slower clock edges (1 ns) moved the stop to 8.25 us. Halving the sweep's largest step let that run through, but in the next CI run the function bench of signoff/lna_core.toml, whose standard cells are extracted, stopped in the same way at slow_hot and slow_cold with 1.2 times IREF, at the same 19.125 us; neither more Newton iterations (itl4 50) nor a larger gmin helped. A shunt of 1 Tohm on every node (option rshunt) let all of those runs through, with the largest step back at 37.5 ns, and moved the gain at tt by 0.0001 dB (ngspice on the decks of those runs). The function bench carries that shunt, and the halved step is gone.
-
 **The IIP3 record failed its own check on the redesigned core.** With 18.4 dB of gain at tt, the tones at -40, -35 and -30 dBm drove the output 0.5 dB into compression at the top level, and the fitted lines crossed at -16.0 dBm against -13.0 dBm from the lowest level, 3 dB apart where the script allows 1 dB (`make iip3`). The levels moved 5 dB down, to -45, -40 and -35 dBm; the two figures are then -14.3 and -12.9 dBm, still 1.35 dB apart, because the products grow by 3.04 and 3.11 dB/dB. The check stands as it is and the record's miss is on the pending list.
 
 **A dead supply failed without saying why.** The trim stopped ngspice with a non-zero exit, and the trim command reported only the exit code. It now reports the simulator's own error line first.
@@ -78,7 +76,7 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **A comparison in the control language wrote a file.** `let pin_high = pin_level > threshold` in a .control block redirects the output to a file named after the right-hand side. The function bench uses `gt`.
 
-**The register's edges stopped the function bench at the slow corners.** With lna_ctrl in standard cells, the trim sweep stopped with 'timestep too small' at slow_hot and slow_cold, at different clock or data edges from one run to the next, after "The temperature limiting function received NaN" from the self-heating of the Q2 copy's reference unit in the mixer stand-in. Moving the clock edges off the step boundaries, slower clock edges, a transient iteration limit of 100, a shunt conductance on every node and a smaller or larger time step only moved the failure. With the stand-in replaced by a resistor the same run passed, so the reference unit now runs without self-heating (selft=0), which moves the gain at 6 GHz by 0.003 dB, and every corner runs. The core redrawn with six Q_B units brought the same NaN back in the copy itself, 1.1 us into the code 15 step of the sweep at slow_hot and slow_cold with the reference current 20 % high, where nothing in the circuit moves faster than the settling bias. The copy runs without self-heating too, which moves the gain at 6 GHz by 0.01 dB.
+**The register's edges stopped the function bench at the slow corners.** With lna_ctrl in standard cells, the trim sweep stopped with 'timestep too small' at slow_hot and slow_cold, at different clock or data edges from one run to the next, after "The temperature limiting function received NaN" from the self-heating of the Q2 copy's reference unit in the mixer stand-in. Moving the clock edges off the step boundaries, slower clock edges, a transient iteration limit of 100, a shunt conductance on every node and a smaller or larger time step only moved the failure. With the stand-in replaced by a resistor the same run passed, so the reference unit now runs without self-heating (selft=0), which moves the gain at 6 GHz by 0.003 dB, and every corner runs. The core redrawn with six Q_B units brought the same NaN back in the copy itself, 1.1 us into the code 15 step of the sweep at slow_hot and slow_cold with the reference current 20 % high, where nothing in the circuit moves faster than the settling bias. The copy runs without self-heating too, which moves the gain at 6 GHz by 0.01 dB. On the redrawn core with the coils re-centred, the NaN moved into a Q_B unit, which must keep its self-heating: CI stopped the function bench at 19.125 us, a rising clock edge in the code 9 step, at slow_hot with 0.8 times IREF, and in the next run, with the sweep's largest step halved, at slow_hot and slow_cold with 1.2 times IREF in signoff/lna_core.toml, whose standard cells are extracted. On those decks, a transient iteration limit of 50 and a gmin of 1e-10 still stopped at the same point, while a 1 Tohm shunt on every node (option rshunt=1e12) ran every one of them with the step back at 37.5 ns, as did trapezoidal integration in the sweep. The function bench carries that shunt, which moves its gain at tt by 0.0001 dB, and every condition of both configurations ran in CI with it. The shunt conductance tried first had only moved the failure, so this fix rests on those runs and not on a known cause.
 
 ## Input stage re-centred for margin
 
