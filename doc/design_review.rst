@@ -182,3 +182,5 @@ Smaller findings of the drawn core
      - Not changed. The row icc_trim at 0.8 and 1.2 times IREF covers a shift of several codes.
    * - The function bench stopped during the trim sweep at slow corners (ngspice "timestep too small" at a rising clock edge of lna_ctrl, after a Q_B unit's self-heating node went to NaN), at slow_hot with 0.8 times IREF in one CI run and at slow_hot and slow_cold with 1.2 times in the next.
      - The function bench puts 1 Tohm from every node to ground (option rshunt), which moves its gain at tt by 0.0001 dB. Rows function and function_tt at every corner in both configurations.
+   * - Any supply ramp and sequence was allowed, and neither IREF's drift nor the ground return was set, though a fast or IREF-first power-up takes VCE2 past 1.5 V.
+     - Circuit unchanged; the README and the datasheet state all three.

@@ -152,8 +152,8 @@ On 8 cores the whole CI run (`.ci/run` on a clean clone of commit 10b334c with a
 | RFIN | input | 0 V DC | RF input, 50 ohm, DC-grounded through L2 |
 | RFOUT | output | 0 V DC | RF output, AC-coupled through Cout, drives 50 ohm and the mixer input |
 | VCC | supply | 2.4 to 2.6 V | amplifier supply |
-| GND | supply | 0 V | ground and substrate |
-| IREF | input | about 1.1 V | reference current, 25 uA nominal, sourced into the pin, 20 % either way |
+| GND | supply | 0 V | ground and substrate, the return of the RF source, the load and the supply (see Supply, power-up and partial bias) |
+| IREF | input | about 1.1 V | reference current, 25 uA nominal, constant over temperature, sourced into the pin, 20 % either way |
 | TRIM[3:0] | input | 0 V or VDDD (1.08 to 1.32 V) | DAC code, static CMOS levels from lna_ctrl |
 
 The IREF pin sits at the gate voltage of an hv NMOS diode, 1.04 to 1.15 V over the corners. The trim register's pins are in the datasheet.
@@ -162,13 +162,17 @@ The IREF pin sits at the gate voltage of an hv NMOS diode, 1.04 to 1.15 V over t
 
 The DAC output is proportional to 17 + code, so code 15 gives 1.88 times code 0 and one step is 4.3 % of the nominal setting. The PMOS fold multiplies it by 22/4 into the mirror, whose 6 Q_B units (one for four of Q1's 24) run at Q1's current density. The supply current target is 8.2 mA. By design about 6.2 mA of it runs in the Q1 and Q2 stack (0.26 mA a unit) and 1.6 mA in Q_B, and the rest in the fold, the DAC and the Q2 base stack. A part at tt with the nominal reference trims to code 7.
 
-The trim works as production does. At 27 C and VCC = 2.5 V it powers the amplifier up, waits 5 us for the bias, steps TRIM through the 16 codes every 1.5 us, averages the supply current over the second half of each step and keeps the code nearest the target. The steps are long because a code change kicks the DAC's filtered gate node (see below) and the kick dies away with its 550 ns. It then holds that code at the corner's supply and temperature. If the target lies outside the currents of codes 0 and 15, it says so and keeps the end code.
+The trim works as production does. At 27 C and VCC = 2.5 V it powers the amplifier up, waits 5 us for the bias, steps TRIM through the 16 codes every 1.5 us, averages the supply current over the second half of each step and keeps the code nearest the target. The steps are long because a code change kicks the DAC's filtered gate node (see below) and the kick dies away with its 550 ns. It then holds that code at the corner's supply and temperature. Every bench holds IREF constant over temperature, and the supply current follows IREF in proportion, so the trimmed code holds from -20 to 85 C only with a reference that does not drift. If the target lies outside the currents of codes 0 and 15, it says so and keeps the end code.
 
 ## Supply, power-up and partial bias
 
 VCC reaches the core through the fixture's bond wire (1 nH, 0.1 ohm) and an 80 fF pad, and the core holds 10 pF of MIM from VCC to GND, which resonates with the bond wire near 1.6 GHz, below the band. Every bench ramps VCC in 100 ns.
 
-Q2's base stack is fed from VCC, so it is on before the bias. To keep VCE2 within 1.5 V while the bias is only partly on, the DAC sinks about 47 uA from the stack node in step with the bias, a 52 kohm bleed holds Q2's emitter when there is no bias, and the DAC's sink gates follow the reference through a 150 kohm, 2.4 pF filter, so that the bias comes on in about 550 ns and Q2's base follows the interstage node. The row vce_bias holds the largest VCE of any HBT at 2.6 V, -20 and 85 C, both reference extremes and every corner, over a sweep of IREF from zero to 1.2 times its setting and two power-ups, with IREF arriving together with VCC and 1 us after it (headroom bench). No ramp time is required of the supply.
+Q2's base stack is fed from VCC, so it is on before the bias. To keep VCE2 within 1.5 V while the bias is only partly on, the DAC sinks about 47 uA from the stack node in step with the bias, a 52 kohm bleed holds Q2's emitter when there is no bias, and the DAC's sink gates follow the reference through a 150 kohm, 2.4 pF filter, so that the bias comes on in about 550 ns and Q2's base follows the interstage node. The row vce_bias holds the largest VCE of any HBT at 2.6 V, -20 and 85 C, both reference extremes and every corner, over a sweep of IREF from zero to 1.2 times its setting and two power-ups, with IREF arriving together with VCC and 1.1 us after it (headroom bench).
+
+VCC must rise from zero in 100 ns or more, with IREF arriving together with VCC or after it. After VCC and IREF go off, both must stay off for at least the bias filter's 550 ns before they return. A faster rise, a rise with IREF already present, or a quicker return can take Q2's VCE above 1.5 V. With a fast rise, c2 follows VCC at once, while e2, which carries Cby, C_G and Q1's collector, is charged only through Q2 as a follower from the stack's feed. With IREF already present, or back within a few hundred ns, the bias filter is still charged, so the bias arrives with VCC instead of in its 550 ns and drags b2 down. The headroom bench runs only a 100 ns rise from zero with a discharged filter, IREF arriving with VCC or 1.1 us after it. No row runs a faster rise, IREF before VCC or a power cycle.
+
+GND must be the return of the RF source, the load and the supply, as on every bench, where all three join the macro's GND at one node. Inductance between them adds to Ls (0.176 nH) and degrades S11 and the gain ripple. ngspice ties every node named gnd to ground, in a subcircuit as well, so an inductor in series with the gnd port of lna_top, lna_coils or lna_core has no effect in a simulation. A study that models the ground path must rename the gnd ports of those subcircuits and of the blocks inside lna_core.
 
 ## Blocks
 
@@ -191,7 +195,7 @@ Q2's base stack is fed from VCC, so it is on before the bias. To keep VCE2 withi
 | sparam | deck, .sp 0.1 to 20 GHz four times, with the coils' Q of 7 at 5.73 GHz, 3.1 GHz, 10.6 GHz and the loop resonance (12.4 GHz at tt), mu from the touchstone files with scikit-rf; every figure is the worst of the four | s21_min_db, ripple_db, s11_max_db, mu_min |
 | noise | deck, .noise with the source at 290 K through dtemp, load and mixer stand-in left out | nf_max_db, nf_avg_db |
 | supply | deck, transient power-up, current and VCE after settling | power_mw, vce_max_v |
-| headroom | deck, IREF swept from zero to 1.2 times its setting, and power-ups with IREF arriving with VCC and 1 us later | vce_sweep_v, vce_powerup_v, vce_bias_max_v |
+| headroom | deck, IREF swept from zero to 1.2 times its setting, and power-ups with IREF arriving with VCC and 1.1 us later | vce_sweep_v, vce_powerup_v, vce_bias_max_v |
 | trim | command `python3 meas/trim.py`, the production trim | trim_err_pct, trim_code, trim_drift_pct |
 | function | deck, power-up, reset and the trim's writes through lna_ctrl in standard cells, then a second power-up that loads the chosen code from the store, and a -40 dBm 6 GHz tone from 50 ohm | tran_gain_db, pin_code |
 | model | command `python3 meas/model.py`: the trim, then codes 0 and 15 and the trimmed code on the transistors (settling, gain, noise), the model in Icarus at the trimmed code | gain_err_db, icc_err_pct, noise_err_db |

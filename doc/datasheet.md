@@ -11,8 +11,8 @@ The macro is the drawn core (lna_core, 397.9 by 164.5 um) with six lumped coils 
 | RFIN | lna_top | input | 0 V DC | RF input, 50 ohm, DC-grounded through L2 |
 | RFOUT | lna_top | output | 0 V DC | RF output, AC-coupled through Cout, drives 50 ohm and the mixer input |
 | VCC | lna_top | supply | 2.4 to 2.6 V | amplifier supply |
-| GND | lna_top | supply | 0 V | ground and substrate |
-| IREF | lna_top | input | 1.04 to 1.15 V | reference current, 25 uA nominal, sourced into the pin |
+| GND | lna_top | supply | 0 V | ground and substrate, the return of the RF source, the load and the supply (Operating conditions, Ground) |
+| IREF | lna_top | input | 1.04 to 1.15 V | reference current, 25 uA nominal, constant over temperature, sourced into the pin |
 | TRIM[3:0] | lna_top | input | 0 V or VDDD | DAC code, static CMOS levels, from lna_ctrl's trim outputs through buffers |
 | clk | lna_ctrl | input | VDDD | controller clock, timed at 50 MHz |
 | rst_n | lna_ctrl | input | VDDD | synchronous reset, active low, held for at least two rising clock edges |
@@ -47,12 +47,15 @@ The register has one 4-bit location, so its interface is a write strobe with fou
 |---|---|
 | VCC | 2.4 to 2.6 V, from a supply with a bond wire (the benches use 1 nH and 0.1 ohm with an 80 fF pad) |
 | VDDD | 1.08 to 1.32 V |
-| IREF | 25 uA, 20 % either way, from a source of 1 Mohm or more |
-| Supply ramp | no ramp time is required; the benches ramp VCC in 100 ns, with IREF arriving with VCC or 1 us later |
+| IREF | 25 uA, 20 % either way, constant over temperature, from a source of 1 Mohm or more |
+| Supply ramp | VCC rises from zero in 100 ns or more, with IREF arriving with VCC or after it; after both go off, both stay off for at least 550 ns (the bias filter) before they return. A faster rise, a rise with IREF already present or a quicker return can take Q2's VCE above 1.5 V. The benches ramp VCC in 100 ns, with IREF arriving with VCC or 1.1 us later |
 | Temperature | -20 to 85 C |
 | Source and load | 50 ohm, the load with the mixer input (a copy of Q2) in parallel |
+| Ground | GND is the return of the RF source, the load and the supply, joined to them with no inductance beyond that of lna_coils, as on every bench. Inductance there adds to Ls (0.176 nH) and degrades S11 and the gain ripple. ngspice ties every node named gnd to ground, inside a subcircuit too, so a study that models the ground path must rename the gnd ports of lna_top, lna_coils, lna_core and the blocks inside it |
 
 The core holds 10 pF of VCC decoupling. The bias settles about 5 us after power-up.
+
+The supply current follows IREF in proportion (the DAC gives IREF times 17 + code units), so the trimmed current drifts as the reference does. Every bench holds IREF constant. A reference proportional to absolute temperature, trimmed at 27 C, would by the ratio of absolute temperatures alone move the current by about -16 % at -20 C and +19 % at 85 C, against the 5 % that the trimmed current must hold.
 
 ## Performance
 
@@ -116,12 +119,12 @@ The drawn core (layout/lna_core.py):
 
 The trim runs once in production, at 27 C and VCC = 2.5 V, through the register's interface.
 
-1. Power the macro up with IREF present and hold rst_n low for two clock edges. A blank store loads code 6.
+1. Power the macro up as Operating conditions gives (IREF with VCC or after it) and hold rst_n low for two clock edges. A blank store loads code 6.
 2. Wait 5 us for the bias to settle.
 3. Write the codes 0 to 15 in turn, one every 1.5 us, and average the supply current over the second half of each step. A code change kicks the DAC's filtered gate node, and the kick dies away with the filter's 550 ns, so shorter steps read the current low.
 4. Keep the code whose current is nearest 8.2 mA, and program it into the trim store with store_valid set.
 
-At every later reset the register loads the stored code. The code then holds from -20 to 85 C and 2.4 to 2.6 V. In the sign-off run (commit 10b334c), the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, and the current drifts by at most 0.25 % from 27 C to either end of the temperature range. One step is about 4.3 % of the nominal setting, so the trim lands within about 2.3 % of the target before drift and mismatch.
+At every later reset the register loads the stored code. The code then holds from -20 to 85 C and 2.4 to 2.6 V, with IREF constant over temperature. In the sign-off run (commit 10b334c), the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, and the current drifts by at most 0.25 % from 27 C to either end of the temperature range. One step is about 4.3 % of the nominal setting, so the trim lands within about 2.3 % of the target before drift and mismatch.
 
 `make trim` runs the procedure once on the typical corner. The function bench runs it with lna_ctrl as its netlist of kit standard cells in the loop: power-up, reset with a blank store, the 16 writes, then a second power-up with the store holding the chosen code and the 6 GHz tone. It checks that the TRIM pins carry the chosen code at the end.
 
@@ -183,7 +186,7 @@ The model reads 0.17 to 0.27 dB low at mid codes at every corner, because the ga
 You can replace an ideal gain block in one of two ways.
 
 - For a system model in SystemVerilog, instantiate lna_model with the parameters of the corner you study (the model bench prints them for each corner as plusargs) and drive trim from lna_ctrl. The model gives the gain at 6 GHz and across the band through s21_db, the noise density and the supply current, with the bias settling after power-up and after a trim write.
-- For a circuit study, include netlist/coil.sp and netlist/lna_top.sp, instantiate lna_top, and drive it as bench/fixture.sp does (VCC through a bond wire, IREF from a current source with 1 Mohm and 1 pF across it, TRIM through kit buffers, RFOUT into 50 ohm and the mixer input). Run the trim of bench/trim.sp first. The extracted core is written by every sign-off run (build/signoff/lna/netlists/lna_core.spice).
+- For a circuit study, include netlist/coil.sp and netlist/lna_top.sp, instantiate lna_top, and drive it as bench/fixture.sp does (VCC through a bond wire and powered up as Operating conditions gives, GND as the one return of source, load and supply, IREF from a current source with 1 Mohm and 1 pF across it, TRIM through kit buffers, RFOUT into 50 ohm and the mixer input). Run the trim of bench/trim.sp first. The extracted core is written by every sign-off run (build/signoff/lna/netlists/lna_core.spice).
 
 ## Integration
 
