@@ -152,7 +152,7 @@ On 8 cores the whole CI run (`.ci/run` on a clean clone of commit 10b334c with a
 | RFIN | input | 0 V DC | RF input, 50 ohm, DC-grounded through L2 |
 | RFOUT | output | 0 V DC | RF output, AC-coupled through Cout, drives 50 ohm and the mixer input |
 | VCC | supply | 2.4 to 2.6 V | amplifier supply |
-| GND | supply | 0 V | ground and substrate, the return of the RF source, the load and the supply (see Supply, power-up and partial bias) |
+| GND | supply | 0 V | ground and substrate (see Supply, power-up and partial bias) |
 | IREF | input | about 1.1 V | reference current, 25 uA nominal, constant over temperature, sourced into the pin, 20 % either way |
 | TRIM[3:0] | input | 0 V or VDDD (1.08 to 1.32 V) | DAC code, static CMOS levels from lna_ctrl |
 

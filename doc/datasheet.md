@@ -11,8 +11,8 @@ The macro is the drawn core (lna_core, 397.9 by 164.5 um) with six lumped coils 
 | RFIN | lna_top | input | 0 V DC | RF input, 50 ohm, DC-grounded through L2 |
 | RFOUT | lna_top | output | 0 V DC | RF output, AC-coupled through Cout, drives 50 ohm and the mixer input |
 | VCC | lna_top | supply | 2.4 to 2.6 V | amplifier supply |
-| GND | lna_top | supply | 0 V | ground and substrate, the return of the RF source, the load and the supply (Operating conditions, Ground) |
-| IREF | lna_top | input | 1.04 to 1.15 V | reference current, 25 uA nominal, constant over temperature, sourced into the pin |
+| GND | lna_top | supply | 0 V | ground and substrate (see Operating conditions, Ground) |
+| IREF | lna_top | input | 1.04 to 1.15 V | reference current, 25 uA nominal, sourced into the pin |
 | TRIM[3:0] | lna_top | input | 0 V or VDDD | DAC code, static CMOS levels, from lna_ctrl's trim outputs through buffers |
 | clk | lna_ctrl | input | VDDD | controller clock, timed at 50 MHz |
 | rst_n | lna_ctrl | input | VDDD | synchronous reset, active low, held for at least two rising clock edges |
@@ -48,14 +48,14 @@ The register has one 4-bit location, so its interface is a write strobe with fou
 | VCC | 2.4 to 2.6 V, from a supply with a bond wire (the benches use 1 nH and 0.1 ohm with an 80 fF pad) |
 | VDDD | 1.08 to 1.32 V |
 | IREF | 25 uA, 20 % either way, constant over temperature, from a source of 1 Mohm or more |
-| Supply ramp | VCC rises from zero in 100 ns or more, with IREF arriving with VCC or after it; after both go off, both stay off for at least 550 ns (the bias filter) before they return. A faster rise, a rise with IREF already present or a quicker return can take Q2's VCE above 1.5 V. The benches ramp VCC in 100 ns, with IREF arriving with VCC or 1.1 us later |
+| Supply ramp | VCC from zero in 100 ns or more, IREF with VCC or after it, and after a power-off both off for at least 550 ns (the bias filter); a faster rise, IREF first or a quicker return can take Q2's VCE above 1.5 V. The benches ramp VCC in 100 ns, IREF with it or 1.1 us later |
 | Temperature | -20 to 85 C |
 | Source and load | 50 ohm, the load with the mixer input (a copy of Q2) in parallel |
 | Ground | GND is the return of the RF source, the load and the supply, joined to them with no inductance beyond that of lna_coils, as on every bench. Inductance there adds to Ls (0.176 nH) and degrades S11 and the gain ripple. ngspice ties every node named gnd to ground, inside a subcircuit too, so a study that models the ground path must rename the gnd ports of lna_top, lna_coils, lna_core and the blocks inside it |
 
 The core holds 10 pF of VCC decoupling. The bias settles about 5 us after power-up.
 
-The supply current follows IREF in proportion (the DAC gives IREF times 17 + code units), so the trimmed current drifts as the reference does. Every bench holds IREF constant. A reference proportional to absolute temperature, trimmed at 27 C, would by the ratio of absolute temperatures alone move the current by about -16 % at -20 C and +19 % at 85 C, against the 5 % that the trimmed current must hold.
+The supply current follows IREF in proportion (the DAC gives IREF times 17 + code units), so the trimmed current drifts as the reference does; every bench holds IREF constant. A reference proportional to absolute temperature, trimmed at 27 C, would by the ratio of absolute temperatures alone move the current by about -16 % at -20 C and +19 % at 85 C, against the 5 % that the trimmed current must hold.
 
 ## Performance
 
