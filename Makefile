@@ -5,7 +5,9 @@ ANALOG   := sparam noise supply headroom trim function
 BENCHES  := $(ANALOG) model logic flow
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON   ?= python3
-KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+# The kit's PCell library writes and deletes files of fixed names in the temporary
+# folder, so two builds at once (the sign-off's fault copies) each take their own.
+KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDIR)/build/tmp
 
 # KLayout's Python, or python3 when it has the klayout module
 PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' >/dev/null 2>&1 && echo python3)
@@ -22,6 +24,7 @@ packages:
 # the blocks drawn by layout/lna_amp.py, lna_mirror.py and lna_dac.py (helpers in layout/drawing.py).
 layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is unset and python3 has no klayout module"; exit 1; }
+	mkdir -p build/tmp
 	$(KLAYOUT) $(PYTHON_EXE) layout/lna_core.py
 
 # Trim register: Icarus image, and a netlist of kit standard cells for the benches

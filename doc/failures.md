@@ -44,6 +44,8 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **The IIP3 record failed its own check on the redesigned core.** With 18.4 dB of gain at tt, the tones at -40, -35 and -30 dBm drove the output 0.5 dB into compression at the top level, and the fitted lines crossed at -16.0 dBm against -13.0 dBm from the lowest level, 3 dB apart where the script allows 1 dB (`make iip3`). The levels moved 5 dB down, to -45, -40 and -35 dBm; the two figures are then -14.3 and -12.9 dBm, still 1.35 dB apart, because the products grow by 3.04 and 3.11 dB/dB. The check stands as it is and the record's miss is on the pending list.
 
+**A fault copy's layout build failed on the kit's temporary file.** In a CI run (`.ci/run` on a clean clone of commit 58f375d), the fault cg_in_femtofarads stopped in `make layout` with FileNotFoundError on /tmp/pnpMPA_code_pre.py: the kit's PCell library writes and then deletes that file under a fixed name in the temporary folder, and another fault copy was building its layout at the same time. The Makefile now runs the layout scripts with TMPDIR in the build's own build/tmp, so each copy has its own files. The drawn geometry is unchanged (KLayout's LayoutDiff against the GDS of that run).
+
 **A dead supply failed without saying why.** The trim stopped ngspice with a non-zero exit, and the trim command reported only the exit code. It now reports the simulator's own error line first.
 
 ## Review of the first cut and the drawn core
