@@ -12,7 +12,7 @@ KLAYOUT  := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout TMPDIR=$(CURDI
 # KLayout's Python, or python3 when it has the klayout module
 PYTHON_EXE ?= $(shell python3 -c 'import klayout.db' >/dev/null 2>&1 && echo python3)
 
-.PHONY: all packages layout layout-png rtl flow iip3 yield zin tt trim plots crossings test signoff check clean
+.PHONY: all packages layout layout-png rules rtl flow iip3 yield zin tt trim plots crossings test signoff check clean
 
 all: tt
 
@@ -26,6 +26,10 @@ layout:
 	@test -n "$(PYTHON_EXE)" || { echo "PYTHON_EXE is unset and python3 has no klayout module"; exit 1; }
 	mkdir -p build/tmp
 	$(KLAYOUT) $(PYTHON_EXE) layout/lna_core.py
+
+# LU.b and M1.f to M5.f on the drawn core, measured as the kit's rule text reads
+rules: packages layout
+	$(PYTHON) meas/layout_rules.py build/gds/lna_core.gds --top lna_core
 
 # Trim register: Icarus image, and a netlist of kit standard cells for the benches
 STDCELL  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
@@ -113,7 +117,7 @@ signoff: packages layout rtl
 		signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: test rules signoff
 
 clean:
 	rm -rf build spec

@@ -1,4 +1,6 @@
 # Bias trim DAC
+import sys
+
 from drawing import (GATPOLY, METAL1, METAL2, METAL3, METAL4, METAL5, NWELL, PLATE_MARGIN, PSD, THICKOX, TOPMETAL1,
                      box, heads, hwire, mim, pcell, place, resistor, stripe_length, um, via, vwire)
 
@@ -215,6 +217,18 @@ def draw_dac(parent):
         for x in (left_bus['gnd'], right_bus['gnd']):
             land(x, y + 0.5, METAL1, 2, 2)
 
+    # Tie it across the array too, in the channel under the top row, on track 4's line: the ring ties
+    # alone lie 40.8 um apart, which leaves a strip of the middle row 20.4 um from both, and LU.b allows
+    # 20 um. No unit in the top row is switched, so tracks 2 to 5 are free there and no Metal1 drop
+    # crosses the tie. It lies inside the thick oxide as the units do, 0.27 um in.
+    if any(r == 3 and 2 <= track <= 5 for r, _, track in taps):
+        sys.exit('a switch track runs in the channel of the array tie')
+    tie_left, tie_right, tie_y = col_x(-1), col_x(13) + 4.68, track_y(3, 4) - 0.5
+    place(parent, pcell('ptap1', w='1u', l=um(tie_right - tie_left)), tie_right, tie_y, rotation=1)
+    box(parent, METAL1, left_bus['gnd'], tie_y + 0.1, right_bus['gnd'], tie_y + 0.9)
+    for x in (left_bus['gnd'], right_bus['gnd']):
+        land(x, tie_y + 0.5, METAL1, 2, 2)
+
     # Run the trim lines along the bottom and up both sides to the switch gates
     for bit in range(4):
         y = ring_y[0] - 1.0 - 0.6 * bit
@@ -344,8 +358,9 @@ def draw_dac(parent):
     hwire(parent, METAL4, 0.0, left_bus['iref'] + 0.35, iref_y, 0.5)
     pins['iref'] = (METAL4, (0.0, iref_y - 0.25, 1.0, iref_y + 0.25))
 
-    # Place the gate filter below the trim lines, cgate against cb0's left edge
-    cgate_x, cgate_y = caps_x - 0.9 - CGATE_SIZE, 0.6
+    # Place the gate filter below the trim lines, cgate beside cb0, their bottom plates 0.8 um apart:
+    # both are wider than 10 um and run side by side for 19 um, which needs 0.6 um (M5.f)
+    cgate_x, cgate_y = caps_x - 1.4 - CGATE_SIZE, 0.6
     cgate_plate, cgate_top = mim(parent, CGATE_SIZE, cgate_x - PLATE_MARGIN, cgate_y + CGATE_SIZE + PLATE_MARGIN)
     rgate = resistor((RGATE[0], FILTER_STRIPE), b=RGATE_BENDS)
     rgate_x, rgate_y = left_bus['gnd'] + 0.1, cgate_y + CGATE_SIZE - 2.0

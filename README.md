@@ -89,7 +89,7 @@ The core is 397.9 by 164.5 um (65,470 um2 of drawn area in the sign-off's figure
 The pins that meet a coil or a strap lie on the north edge, from west to east cin, lg, e1, c1, g2, gnd, gby, cby, e2, b2, c2 and ld2. rfin and gc2 are on the west edge beside Cin, rfout is on the east edge, and vcc, iref and the trim pins are on the south edge.
 
 - Q1 and Q_B share one array of 3 rows of 12 units, each row dummy, two Q1, Q_B, four Q1, Q_B, two Q1, dummy, all in one orientation, so that the mirror sits among the units it copies and at their temperature. Each R_EB lies just above its Q_B.
-- The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 diodes, 22 output units and stack feed unit are interleaved in one row.
+- The DAC's reference diode and unit sinks form one array about a common centre with a ring of dummies, and the PMOS fold's 4 diodes, 22 output units and stack feed unit are interleaved in one row. Substrate ties run below and above the array and across it, in the channel under its top row, where no switch track runs, so that no part of a unit lies more than 20 um from a tie (LU.b).
 - The lg pin is the top of a Metal3 trunk down the west side of the array, which feeds one Metal3 strap under each row, away from the c1 straps on Metal2. Q_B's base runs down the two Q_B columns on Metal5 rather than along the rows, so that lg sees little but e1 and the substrate. Cp sits under the array with its top plate on lg.
 - Q1's emitters rise to a TopMetal2 sheet that runs to the e1 pin.
 - Q2 sits against the north edge, and its emitter rises straight to the e2 pin. Cby's top plate runs up to the cby pin beside it, and its bottom plate rises along its west side to the gby pin through a field of TopVia1. The gnd pin, next to gby, runs down to a gnd spine on Metal5 and TopMetal2 under the second stage.
@@ -104,6 +104,8 @@ The pins that meet a coil or a strap lie on the north edge, from west to east ci
 | layout/drawing.py | the kit's PCell library, layer numbers and the helpers that every script uses (PCells, placement, boxes, wires, vias, MIMs) |
 
 Device sizes, unit counts and the array's row pattern are constants at the top of the script that draws them. The amplifier's script does not depend on the DAC's, so you can redraw the amplifier without touching the DAC.
+
+`make rules` (meas/layout_rules.py), which `make check` runs before the sign-off, measures two of the kit's rules on build/gds/lna_core.gds as their text reads, because the sign-off's DRC, the kit's KLayout deck, does not report every miss of them: LU.b, each part of N+Activ outside NWell within 20 um of a substrate tie (taken as p+ Activ outside NWell with a contact), and M1.f to M5.f, 0.6 um of space beside a line wider than 10 um over a run of more than 10 um. It reads the values from the kit's rule table and fails on any miss. It does not measure a space inside one joined shape. On the drawn core it finds no miss, and the largest distance from N+Activ to a tie is 17.87 um, at a trim switch west of the DAC array.
 
 ## Extraction
 
@@ -126,10 +128,10 @@ Two commands do all the set-up:
 
 ```
 make tt       # draws the core, builds the trim register, simulates every bench at the typical corner and prints its rows
-make check    # runs the tests and the whole sign-off of both configurations, as CI does (.ci/run)
+make check    # runs the tests, the layout rules and the whole sign-off of both configurations, as CI does (.ci/run)
 ```
 
-`make layout` draws the core into build/gds/lna_core.gds, and `make layout-png` also redraws doc/lna_core.png. `make rtl` compiles lna_ctrl for Icarus and synthesises it into kit standard cells (build/lna_ctrl.v and its SPICE netlist build/lna_ctrl.sp, written by rtl/cells_to_spice.py), and `make flow` takes it through the OpenROAD flow. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the datasheet's curves from runs at the five corners. Four records run outside CI, and the datasheet gives their results: `make iip3` (two-tone IIP3 at 6 GHz at tt), `make yield` (the trim on 100 mismatch samples at both reference extremes, about 20 minutes), `make zin` (the input impedance at lg at tt, slow_hot and fast_cold, see Input impedance) and `make crossings` (every bench once at each crossing of the specification's ranges that is not a corner, about an hour, see doc/crossings.md). The records use signoff/records/records.toml and signoff/crossings/crossings.toml, which include signoff/lna.toml.
+`make layout` draws the core into build/gds/lna_core.gds, `make rules` measures LU.b and M1.f to M5.f on it (see Layout), and `make layout-png` also redraws doc/lna_core.png. `make rtl` compiles lna_ctrl for Icarus and synthesises it into kit standard cells (build/lna_ctrl.v and its SPICE netlist build/lna_ctrl.sp, written by rtl/cells_to_spice.py), and `make flow` takes it through the OpenROAD flow. `make trim` runs the production trim once at 27 C on the typical corner and prints the code and the current. `make plots` makes the datasheet's curves from runs at the five corners. Four records run outside CI, and the datasheet gives their results: `make iip3` (two-tone IIP3 at 6 GHz at tt), `make yield` (the trim on 100 mismatch samples at both reference extremes, about 20 minutes), `make zin` (the input impedance at lg at tt, slow_hot and fast_cold, see Input impedance) and `make crossings` (every bench once at each crossing of the specification's ranges that is not a corner, about an hour, see doc/crossings.md). The records use signoff/records/records.toml and signoff/crossings/crossings.toml, which include signoff/lna.toml.
 
 There are two sign-off configurations. signoff/lna.toml holds every row of the specification and runs each on the extracted core. signoff/lna_core.toml judges the drawn core itself (DRC, LVS, extraction) with the function row on its extraction. Four faults are planted, each a patch in tests/faults that the sign-off applies to a copy of the project:
 
@@ -206,7 +208,7 @@ Every bench that biases the amplifier runs the shared trim of `bench/trim.sp` fi
 
 The records run outside CI: iip3 (bench/iip3.sp with meas/iip3.py), yield (meas/trim_yield.py, summarised by meas/yield_summary.py), zin (bench/zin.sp with meas/zin_post.py, the input impedance at lg as built and with c1 held at AC ground) and codes (bench/codes.sp, the current against code at three temperatures for the datasheet).
 
-The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), the trim's choice of code on a stand-in with a known current per code, the coil model's Q of 7.0 at its chosen frequency with a DC resistance that does not move with it, the model bench's settling times, noise density and parameters against known signals, the model's equations in Icarus at a known code, the logic benches' counts, the cell netlister, the yield summary, the IIP3 extrapolation, the input-impedance reduction against a known RC at lg, and the place of each strap estimate in lna_coils with Cby's self-resonance above the band.
+The tests in `tests/` check the project's own measurement code: mu against attenuators and a hand-computed two-port, the noise figure of a matched attenuator at 27 and 85 C against 10 log(1 + (L - 1) T/290), the trim's choice of code on a stand-in with a known current per code, the coil model's Q of 7.0 at its chosen frequency with a DC resistance that does not move with it, the model bench's settling times, noise density and parameters against known signals, the model's equations in Icarus at a known code, the logic benches' counts, the cell netlister, the yield summary, the IIP3 extrapolation, the input-impedance reduction against a known RC at lg, the layout rules on small drawn cases with known distances to a tie and known spaces, in both orders and with unreadable inputs, and the place of each strap estimate in lna_coils with Cby's self-resonance above the band.
 
 ## Documents
 

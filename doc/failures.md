@@ -28,6 +28,8 @@ Each failure met while building the first cut, with its cause and the fix that i
 
 **R_B0 noise reached Q1's base.** The diode loop of the mirror copies the noise of R_B0 onto the bias node (8 nV/rtHz at 1 GHz against 6.6 nV/rtHz of R_B1 itself). A 1 pF cap_cmim across R_B0 brings it to 0.6 nV/rtHz.
 
+**Part of the DAC array lay beyond a substrate tie's reach, and cgate's plate stood too near cb0's.** The ties below and above the DAC array were 40.8 um apart, so a strip along the middle row was 20.4 um from both, where LU.b allows 20 um, and cgate's bottom plate stood 0.3 um from cb0's over a 19 um run, where two plates wider than 10 um need 0.6 um (M5.f). The sign-off's DRC, the kit's KLayout deck, reported neither. A third tie now crosses the array in the channel under its top row, the two plates are 0.8 um apart, and `make rules` measures both rules as their text reads.
+
 **Wrong device models without PDK set.** ngspice loaded the wrong OSDI paths when PDK was not set to ihp-sg13g2, because the kit's .spiceinit builds the paths from it. Scratch runs now go through a wrapper that sets it.
 
 ## Benches and trim
