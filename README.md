@@ -38,7 +38,7 @@ Q1's collector current flows through L_LD1 into Q2's emitter, so both stages sha
 
 ## Results
 
-Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 10b334c with an empty HOME), which simulates every transistor row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The worst is over all five corners and every condition of the row. doc/datasheet.md has every row with its figure at tt.
+Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit ea40709 with an empty HOME), which simulates every transistor row on the netlist that Magic extracts from the drawn core (build/signoff/lna/netlists/lna_core.spice), inside lna_coils. The sign-off's reports call that netlist "schematic" in their netlist column and say "met on the schematic"; the netlist they simulate is the extracted one, whose first line says so. The worst is over all five corners and every condition of the row. doc/datasheet.md has every row with its figure at tt.
 
 | Row | Limit | Worst measured | Source | Status |
 |---|---|---|---|---|
@@ -47,7 +47,7 @@ Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (
 | Noise figure, worst in band (290 K source) | at most 6 dB | 3.91 dB, slow_hot | extracted core | met |
 | S11, worst in band | at most -8 dB | -11.34 dB, fast_hot | extracted core | met |
 | Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.242, slow_cold | extracted core | met |
-| Supply current after trim, error from target (with and without mismatch) | at most 5 % | 3.15 %, fast_cold at -20 C with mismatch | extracted core | met |
+| Supply current after trim, error from target (with and without mismatch) | at most 5 % | 3.25 %, fast_cold at -20 C with mismatch | extracted core | met |
 | Power from VCC after trim | at most 22 mW (tt only) | 20.87 mW, tt | extracted core | met |
 | Largest HBT VCE at 2.6 V, settled and with the bias partly on | at most 1.5 V | 1.37 V, slow_hot at 85 C | extracted core | met |
 | Transient gain at 6 GHz, lna_ctrl in the loop | at least 10 dB | 16.13 dB, slow_hot | extracted core and standard cells | met |
@@ -58,9 +58,9 @@ Every figure below comes from the whole sign-off run of signoff/lna.toml in CI (
 | S11, worst in band (stretch) | at most -10 dB | -11.34 dB, fast_hot | extracted core | met |
 | S11 and noise figure with every strap estimate at 0.5 and 1.5 times (project rows) | at most -8 dB and 6 dB | -12.01 dB and 3.91 dB, slow_hot | extracted core | met |
 
-The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 146 devices and 21 ports, 1380 fF of extracted wiring, the transient gain at 6 GHz on the extraction (16.13 dB at worst, slow_hot), and the planted layout fault caught by LVS. Both verdicts are SIGNOFF PASS. What stays open is listed in `signoff/pending`, which CI prints: two faults of the sign-off command (marked 'tool:'), the input's real part, which misses its design aim of 20 % from its mean, and the IIP3 record's own consistency check. No row of the specification is open.
+The drawn core itself is judged by `signoff run signoff/lna_core.toml`: zero DRC errors in the kit's deck, an LVS match of 146 devices and 21 ports, 1379 fF of extracted wiring, the transient gain at 6 GHz on the extraction (16.13 dB at worst, slow_hot), and the planted layout fault caught by LVS. Both verdicts are SIGNOFF PASS, and `make rules` finds no miss of LU.b or M1.f to M5.f (see Layout). What stays open is listed in `signoff/pending`, which CI prints: two faults of the sign-off command (marked 'tool:'), the input's real part, which misses its design aim of 20 % from its mean, and the IIP3 record's own consistency check. No row of the specification is open.
 
-Margins. The redesign of the input stage aimed, on the extraction, at S11 of -10 dB or less at every corner and -9 dB at every crossing, a noise figure of 5.5 dB or less with a band average of 4.5 dB, S21 of 11 dB or more, 21 mW or less at tt, mu of 1.2 or more, and a trim error with mismatch of 3.5 % or less. Every one is met: S11 -11.34 dB at the corners and -11.46 dB at the crossings (doc/crossings.md), a noise figure of 3.91 dB (band average 3.12 dB), S21 13.20 dB at the corners and 13.59 dB at the crossings, 20.87 mW, mu 1.242 (1.235 at the crossings) and 3.15 % with mismatch at the reference extremes. The one aim missed is a real part at lg within 20 % of its mean at tt: it lies up to 24.3 % from it (see Input impedance). Before the redesign the same rows read -8.10 dB, 5.89 dB (band average 4.68 dB), 10.75 dB, 21.76 mW, 1.239 and 2.98 %. The gain ripple is the row with least room now (3.00 dB against 3.5 dB at slow_hot, 3.11 dB at the fast-HBT, slow-passive crossings): there the gain falls by about 3 dB from its peak near 5.5 GHz to 10.6 GHz (doc/s_parameters.png).
+Margins. The redesign of the input stage aimed, on the extraction, at S11 of -10 dB or less at every corner and -9 dB at every crossing, a noise figure of 5.5 dB or less with a band average of 4.5 dB, S21 of 11 dB or more, 21 mW or less at tt, mu of 1.2 or more, and a trim error with mismatch of 3.5 % or less. Every one is met: S11 -11.34 dB at the corners and -11.46 dB at the crossings (doc/crossings.md), a noise figure of 3.91 dB (band average 3.12 dB), S21 13.20 dB at the corners and 13.59 dB at the crossings, 20.87 mW, mu 1.242 (1.235 at the crossings) and 3.25 % with mismatch at the reference extremes. The one aim missed is a real part at lg within 20 % of its mean at tt: it lies up to 24.3 % from it (see Input impedance). Before the redesign the same rows read -8.10 dB, 5.89 dB (band average 4.68 dB), 10.75 dB, 21.76 mW, 1.239 and 2.98 %. The gain ripple is the row with least room now (3.00 dB against 3.5 dB at slow_hot, 3.11 dB at the fast-HBT, slow-passive crossings): there the gain falls by about 3 dB from its peak near 5.5 GHz to 10.6 GHz (doc/s_parameters.png).
 
 The crossings of the ranges that are not corners (slow HBTs with fast passives and the reverse, at both temperature and supply ends) were run once outside CI and are recorded in doc/crossings.md. Every row holds at every crossing.
 
@@ -105,7 +105,7 @@ The pins that meet a coil or a strap lie on the north edge, from west to east ci
 
 Device sizes, unit counts and the array's row pattern are constants at the top of the script that draws them. The amplifier's script does not depend on the DAC's, so you can redraw the amplifier without touching the DAC.
 
-`make rules` (meas/layout_rules.py), which `make check` runs before the sign-off, measures two of the kit's rules on build/gds/lna_core.gds as their text reads, because the sign-off's DRC, the kit's KLayout deck, does not report every miss of them: LU.b, each part of N+Activ outside NWell within 20 um of a substrate tie (taken as p+ Activ outside NWell with a contact), and M1.f to M5.f, 0.6 um of space beside a line wider than 10 um over a run of more than 10 um. It reads the values from the kit's rule table and fails on any miss. It does not measure a space inside one joined shape. On the drawn core it finds no miss, and the largest distance from N+Activ to a tie is 17.87 um, at a trim switch west of the DAC array.
+`make rules` (meas/layout_rules.py), which `make check` runs before the sign-off, measures two of the kit's rules on build/gds/lna_core.gds as their text reads, because the sign-off's DRC, the kit's KLayout deck, does not report every miss of them: LU.b, each part of N+Activ outside NWell within 20 um of a substrate tie (taken as p+ Activ outside NWell with a contact), and M1.f to M5.f, 0.6 um of space beside a line wider than 10 um over a run of more than 10 um. It reads the values from the kit's rule table and fails on any miss. It does not measure a space inside one joined shape. On the drawn core it finds no miss, and the largest distance from N+Activ to a tie is 17.87 um, at a trim switch west of the DAC array (`make rules` in the CI run of commit ea40709).
 
 ## Extraction
 

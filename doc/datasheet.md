@@ -59,7 +59,7 @@ The supply current follows IREF in proportion (the DAC gives IREF times 17 + cod
 
 ## Performance
 
-Each figure below comes from the sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit 10b334c, `signoff run signoff/lna.toml`) on the netlist that Magic extracts from the drawn core, inside lna_coils. The column at tt gives the worse of iref_scale 0.8 and 1.2 where a row runs at both, and the worst column covers the five corners and every condition of the row. The model row compares lna_model with the extracted transistors, and the logic rows come from Icarus and the OpenROAD flow. The sign-off's reports label the extracted netlist "schematic" (an open item, report_netlist_label).
+Each figure below comes from the sign-off run of signoff/lna.toml in CI (`.ci/run` on a clean clone of commit ea40709, `signoff run signoff/lna.toml`) on the netlist that Magic extracts from the drawn core, inside lna_coils. The column at tt gives the worse of iref_scale 0.8 and 1.2 where a row runs at both, and the worst column covers the five corners and every condition of the row. The model row compares lna_model with the extracted transistors, and the logic rows come from Icarus and the OpenROAD flow. The sign-off's reports label the extracted netlist "schematic" (an open item, report_netlist_label).
 
 | Row | Limit | At tt | Worst | Worst at | Source |
 |---|---|---|---|---|---|
@@ -69,8 +69,8 @@ Each figure below comes from the sign-off run of signoff/lna.toml in CI (`.ci/ru
 | S11, worst in band | at most -8 dB | -13.02 dB | -11.34 dB | fast_hot, iref_scale 1.2 | extracted core |
 | Edwards-Sinsky mu, 0.1 to 20 GHz | above 1 | 1.309 | 1.242 | slow_cold, iref_scale 1.2 | extracted core |
 | Supply current after trim, error from target | at most 5 % | 2.06 % | 3.07 % | fast_cold, -20 C, iref_scale 1.0 | extracted core |
-| Same, ten fixed-seed mismatch samples | at most 5 % | 2.57 % | 2.57 % | tt, -20 C | extracted core |
-| Same, mismatch at iref_scale 0.8 and 1.2 | at most 5 % | not run | 3.15 % | fast_cold, -20 C, iref_scale 1.2 | extracted core |
+| Same, ten fixed-seed mismatch samples | at most 5 % | 2.34 % | 2.34 % | tt, -20 C | extracted core |
+| Same, mismatch at iref_scale 0.8 and 1.2 | at most 5 % | not run | 3.25 % | fast_cold, -20 C, iref_scale 1.2 | extracted core |
 | Power from VCC after trim | at most 22 mW at tt | 20.87 mW | 20.87 mW | tt, iref_scale 1.2 | extracted core |
 | Largest HBT VCE at 2.6 V, settled | at most 1.5 V | 1.18 V | 1.26 V | slow_hot models, -20 C | extracted core |
 | Largest HBT VCE at 2.6 V, bias from zero to 1.2 times and power-up | at most 1.5 V | 1.37 V | 1.37 V | slow_hot, 85 C, iref_scale 0.8 | extracted core |
@@ -87,11 +87,11 @@ Each figure below comes from the sign-off run of signoff/lna.toml in CI (`.ci/ru
 | S11 with every strap estimate at 0.5 and 1.5 times (project row, slow corners only) | at most -8 dB | not run | -12.01 dB | slow_hot, estimates 1.5 times | extracted core |
 | Noise figure with every strap estimate at 0.5 and 1.5 times (project row, slow corners only) | at most 6 dB | not run | 3.91 dB | slow_hot, estimates 0.5 times | extracted core |
 
-Every row holds with room: 3.3 dB of S11, 2.1 dB of noise figure, 3.2 dB of S21, 1.1 mW of power and 1.9 % of trim error at the worst corner, and 0.50 dB of ripple. The crossings of slow HBTs with fast passives and the reverse meet every row too (doc/crossings.md). The input-impedance record (`make zin`, see the README) gives the real part that the core presents to the ladder at lg.
+Every row holds with room: 3.3 dB of S11, 2.1 dB of noise figure, 3.2 dB of S21, 1.1 mW of power and 1.7 % of trim error at the worst corner, and 0.50 dB of ripple. The crossings of slow HBTs with fast passives and the reverse meet every row too (doc/crossings.md). The input-impedance record (`make zin`, see the README) gives the real part that the core presents to the ladder at lg.
 
 ## Curves
 
-The curves below were made by `make plots` on the extracted core, in a copy of the project at commit 29d8c1d, whose netlists and S-parameter, noise and code benches the final sign-off run (commit 10b334c) shares.
+The curves below were made by `make plots` on the extracted core, in a copy of the project at commit 29d8c1d, whose netlists and S-parameter, noise and code benches the sign-off run of commit 10b334c shares. The present layout adds the DAC's substrate tie across its array and moves cgate 0.5 um; its sign-off run (commit ea40709) repeats every figure of the 10b334c run that has no mismatch, to the digits given here.
 
 S21, S11 and S22 at the five corners (signoff sim signoff/lna.toml sparam, extracted core, iref_scale 0.8, coils with Q 7 at 5.73 GHz):
 
@@ -124,18 +124,18 @@ The trim runs once in production, at 27 C and VCC = 2.5 V, through the register'
 3. Write the codes 0 to 15 in turn, one every 1.5 us, and average the supply current over the second half of each step. A code change kicks the DAC's filtered gate node, and the kick dies away with the filter's 550 ns, so shorter steps read the current low.
 4. Keep the code whose current is nearest 8.2 mA, and program it into the trim store with store_valid set.
 
-At every later reset the register loads the stored code. The code then holds from -20 to 85 C and 2.4 to 2.6 V, with IREF constant over temperature. In the sign-off run (commit 10b334c), the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, and the current drifts by at most 0.25 % from 27 C to either end of the temperature range. One step is about 4.3 % of the nominal setting, so the trim lands within about 2.3 % of the target before drift and mismatch.
+At every later reset the register loads the stored code. The code then holds from -20 to 85 C and 2.4 to 2.6 V, with IREF constant over temperature. In the sign-off run (commit ea40709), the typical corner trims to codes 13, 7 and 3 for iref_scale 0.8, 1.0 and 1.2, and the current drifts by at most 0.25 % from 27 C to either end of the temperature range. One step is about 4.3 % of the nominal setting, so the trim lands within about 2.3 % of the target before drift and mismatch.
 
 `make trim` runs the procedure once on the typical corner. The function bench runs it with lna_ctrl as its netlist of kit standard cells in the loop: power-up, reset with a blank store, the 16 writes, then a second power-up with the store holding the chosen code and the 6 GHz tone. It checks that the TRIM pins carry the chosen code at the end.
 
 ## Trim yield
 
-`make yield` trims 100 fixed-seed mismatch samples of a slow part (slow_cold models, 2.4 V) at 0.8 times IREF and of a fast part (fast_cold models, 2.6 V) at 1.2 times, each at 27 C, and reads the supply current at -20, 27 and 85 C. The error is the worst of the three reads against the 8.2 mA target (signoff sim signoff/records/records.toml yield --samples 100, extracted core, seeds 1 to 100, in a copy of the project at commit 29d8c1d).
+`make yield` trims 100 fixed-seed mismatch samples of a slow part (slow_cold models, 2.4 V) at 0.8 times IREF and of a fast part (fast_cold models, 2.6 V) at 1.2 times, each at 27 C, and reads the supply current at -20, 27 and 85 C. The error is the worst of the three reads against the 8.2 mA target (signoff sim signoff/records/records.toml yield --samples 100, extracted core, seeds 1 to 100, in a clean clone of commit ea40709).
 
 | Part | Samples | Within 5 % | Worst error | 95th percentile | Median | Mean at -20, 27, 85 C | Sigma at -20, 27, 85 C | Codes used (samples) |
 |---|---|---|---|---|---|---|---|---|
-| fast part, fast_cold, iref_scale 1.2 | 100 | 100 (100 %) | 3.63 % | 3.29 % | 1.54 % | +1.14, +0.82, +0.57 % | 1.45, 1.45, 1.46 % | 1 (4), 2 (52), 3 (42), 4 (2) |
-| slow part, slow_cold, iref_scale 0.8 | 100 | 100 (100 %) | 2.24 % | 1.98 % | 1.10 % | -0.07, -0.30, -0.60 % | 0.99, 0.95, 0.95 % | 12 (11), 13 (54), 14 (33), 15 (2) |
+| fast part, fast_cold, iref_scale 1.2 | 100 | 100 (100 %) | 3.64 % | 3.36 % | 1.53 % | +1.16, +0.84, +0.59 % | 1.44, 1.43, 1.44 % | 1 (3), 2 (54), 3 (41), 4 (2) |
+| slow part, slow_cold, iref_scale 0.8 | 100 | 100 (100 %) | 2.26 % | 1.89 % | 1.13 % | -0.01, -0.25, -0.55 % | 1.01, 0.95, 0.93 % | 12 (9), 13 (57), 14 (32), 15 (2) |
 
 Every sample lies within 5 %. The fast part keeps one code to spare (code 1 at least). Two slow samples use code 15, the end of the range, and still land within the worst error above; a slow part further out in mismatch at 0.8 times IREF would run out of codes, which the trim reports.
 
@@ -169,7 +169,7 @@ Its inputs are powered (VCC and IREF present) and trim[3:0], and its outputs icc
 
 The model bench (`signoff sim signoff/lna.toml model`) trims the extracted core as production does, simulates it at codes 0 and 15 and at the trimmed code at each corner, takes the parameters from codes 0 and 15, runs the model in Icarus at the trimmed code, and prints the model's gain error against the transistors at that code. The time constants are the 1 % settling times of a step between codes 0 and 15 and of the power-up, divided by ln 100.
 
-In the sign-off run (commit 10b334c) the model agreed with the transistors at every corner:
+In the sign-off run (commit ea40709) the model agreed with the transistors at every corner:
 
 | Corner | Trimmed code | Gain on the transistors | Gain of the model | Gain error | Current error | Noise density error |
 |---|---|---|---|---|---|---|
