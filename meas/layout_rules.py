@@ -24,6 +24,9 @@ import sys
 
 import klayout.db as db
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+from band import MeasurementError  # noqa: E402
+
 RULES = "ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json"
 
 # Layer and datatype of the drawn layers
@@ -33,28 +36,24 @@ METALS = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 
 CIRCLE_POINTS = 256
 
 
-class RuleError(Exception):
-    """An input that the rules cannot be measured on."""
-
-
 def read_values(path):
     """The rule values that these checks use, in um, from the kit's rule table."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise RuleError(f"missing rule table {path}")
+        raise MeasurementError(f"missing rule table {path}")
     try:
         table = json.loads(path.read_text())["drc_rules"]
     except (ValueError, KeyError, TypeError):
-        raise RuleError(f"{path}: no drc_rules table") from None
+        raise MeasurementError(f"{path}: no drc_rules table") from None
     names = ("LU_b", "M1_f", "M1_f_w", "M1_f_cr", "Mn_f", "Mn_f_w", "Mn_f_cr")
     values = {}
     for name in names:
         try:
             values[name] = float(table[name])
         except (KeyError, TypeError, ValueError):
-            raise RuleError(f"{path}: no number for {name}") from None
+            raise MeasurementError(f"{path}: no number for {name}") from None
         if not values[name] > 0:
-            raise RuleError(f"{path}: {name} is {values[name]}, not a positive length")
+            raise MeasurementError(f"{path}: {name} is {values[name]}, not a positive length")
     return values
 
 
@@ -62,20 +61,20 @@ def read_layout(path, top=None):
     """The layout and its top cell."""
     path = pathlib.Path(path)
     if not path.is_file():
-        raise RuleError(f"missing layout {path}")
+        raise MeasurementError(f"missing layout {path}")
     layout = db.Layout()
     try:
         layout.read(str(path))
     except RuntimeError as error:
-        raise RuleError(f"{path}: unreadable layout ({str(error).splitlines()[0]})") from None
+        raise MeasurementError(f"{path}: unreadable layout ({str(error).splitlines()[0]})") from None
     if top is None:
         tops = layout.top_cells()
         if len(tops) != 1:
-            raise RuleError(f"{path}: {len(tops)} top cells, name one with --top")
+            raise MeasurementError(f"{path}: {len(tops)} top cells, name one with --top")
         return layout, tops[0]
     cell = layout.cell(top)
     if cell is None:
-        raise RuleError(f"{path}: no cell {top}")
+        raise MeasurementError(f"{path}: no cell {top}")
     return layout, cell
 
 
@@ -111,15 +110,16 @@ def latch_up(layout, cell, reach):
     n_active = (activ - psd - region(layout, cell, NSD_BLOCK) - nwell).merged()
     ties = ((activ & psd) - nwell).interacting(region(layout, cell, CONT)).merged()
     if n_active.is_empty():
-        raise RuleError("no N+Activ outside NWell to measure")
+        raise MeasurementError("no N+Activ outside NWell to measure")
     if ties.is_empty():
         return n_active, math.inf
     misses = (n_active - grown(ties, to_dbu(layout, reach))).merged()
 
     # The largest distance, by halving between a radius that leaves a part out and one that does not
-    low, high = 0, to_dbu(layout, reach)
-    while (n_active - grown(ties, high)).merged().count():
+    low, high, left = 0, to_dbu(layout, reach), misses
+    while left.count():
         low, high = high, 2 * high
+        left = (n_active - grown(ties, high)).merged()
     while high - low > to_dbu(layout, 0.01):
         middle = (low + high) // 2
         if (n_active - grown(ties, middle)).merged().count():
@@ -152,7 +152,7 @@ def measure(gds, top=None, rules=None):
     if rules is None:
         pdk = os.environ.get("PDK_ROOT")
         if not pdk:
-            raise RuleError("PDK_ROOT is unset, so the kit's rule table cannot be found")
+            raise MeasurementError("PDK_ROOT is unset, so the kit's rule table cannot be found")
         rules = pathlib.Path(pdk) / RULES
     values = read_values(rules)
     layout, cell = read_layout(gds, top)
@@ -177,7 +177,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         results, farthest = measure(args.gds, args.top, args.rules)
-    except RuleError as error:
+    except MeasurementError as error:
         print(f"layout rules: {error}", file=sys.stderr)
         return 1
     missed = 0

@@ -8,7 +8,7 @@ import pytest
 
 from conftest import CASES
 import layout_rules
-from layout_rules import RuleError
+from layout_rules import MeasurementError
 
 sys.path.insert(0, str(CASES))
 from rule_layouts import METAL, n_active, tie, write  # noqa: E402
@@ -161,7 +161,7 @@ def test_reach_read_from_table(tmp_path):
 
 @pytest.mark.parametrize("drop, value", [("LU_b", None), ("Mn_f", None), (None, {"Mn_f_cr": "ten"}), (None, {"M1_f": 0.0})])
 def test_garbled_table_fails(tmp_path, drop, value):
-    with pytest.raises(RuleError):
+    with pytest.raises(MeasurementError):
         measure(tmp_path, TIE + n_active(3.0, 4.0, 5.0, 6.0), rules=rules_table(tmp_path, drop, value))
 
 
