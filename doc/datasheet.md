@@ -91,7 +91,7 @@ Every row holds with room: 3.3 dB of S11, 2.1 dB of noise figure, 3.2 dB of S21,
 
 ## Curves
 
-The curves below were made by `make plots` on the extracted core, in a copy of the project at commit 29d8c1d, whose netlists and S-parameter, noise and code benches the sign-off run of commit 10b334c shares. The present layout adds the DAC's substrate tie across its array and moves cgate 0.5 um; its sign-off run (commit ea40709) repeats every figure of the 10b334c run that has no mismatch, to the digits given here.
+The curves below were made by `make plots` on the extracted core, in a clean clone of commit 83c2f9e.
 
 S21, S11 and S22 at the five corners (signoff sim signoff/lna.toml sparam, extracted core, iref_scale 0.8, coils with Q 7 at 5.73 GHz):
 
