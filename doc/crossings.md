@@ -4,13 +4,13 @@ The five corners of the specification pair slow transistors with slow passives a
 
 ## Runs
 
-Every bench of signoff/lna.toml ran once at each crossing, on the extracted core of the redesigned input stage (24 Q1 units, Cin at the pad, Cby of 1.7 pF, trim target 8.2 mA), by `make crossings` at commit 29d8c1d (build/crossings.log, about an hour), which runs for each crossing C and bench B:
+Every bench of signoff/lna.toml ran once at each crossing, on the extracted core of the redesigned input stage (24 Q1 units, Cin at the pad, Cby of 1.7 pF, trim target 8.2 mA), in clean clones of commit 83c2f9e: the first crossing by `make crossings`, and the other seven by the same commands, split over four clones that ran at once (each clone's build/crossings.log, about 40 minutes in all). `make crossings` runs for each crossing C and bench B:
 
 ```
 signoff sim signoff/crossings/crossings.toml B --corner C --samples 0
 ```
 
-for B in sparam, noise, supply, headroom, trim and function. While it ran, the trim's read of the settled current moved from 5 ns to 50 ns steps (commit c0ef6f8), so the trim runs of the first crossings may have used either; at tt the two read the trimmed current within 0.002 % of each other. Each figure is the worst over the row's conditions at that crossing (iref_scale 0.8 and 1.2; the trim row also -20, 27 and 85 C; vce_max and vce_bias at 2.6 V, -20 and 85 C whatever the crossing's own supply and temperature).
+for B in sparam, noise, supply, headroom, trim and function. Each figure is the worst over the row's conditions at that crossing (iref_scale 0.8 and 1.2; the trim row also -20, 27 and 85 C; vce_max and vce_bias at 2.6 V, -20 and 85 C whatever the crossing's own supply and temperature).
 
 | Crossing | S21 min (dB) | ripple (dB) | NF max (dB) | NF avg (dB) | S11 max (dB) | mu min | power (mW) | VCE settled (V) | VCE bias (V) | trim error (%) | tran gain (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -21,7 +21,7 @@ for B in sparam, noise, supply, headroom, trim and function. While it ran, the t
 | fast_slowpass_cold_2v4 | 17.23 | 3.11 | 2.38 | 1.80 | -13.57 | 1.235 | 20.08 | 1.19 | 1.37 | 2.07 | 20.26 |
 | fast_slowpass_cold_2v6 | 17.30 | 3.11 | 2.37 | 1.79 | -13.53 | 1.235 | 21.99 | 1.19 | 1.37 | 3.18 | 20.33 |
 | fast_slowpass_hot_2v4 | 15.53 | 3.00 | 3.31 | 2.58 | -11.50 | 1.343 | 20.08 | 1.19 | 1.37 | 2.07 | 18.43 |
-| fast_slowpass_hot_2v6 | 15.62 | 2.98 | 3.30 | 2.57 | -11.46 | 1.343 | 21.95 | 1.19 | 1.37 | 3.18 | 18.51 |
+| fast_slowpass_hot_2v6 | 15.62 | 2.98 | 3.30 | 2.57 | -11.46 | 1.343 | 21.95 | 1.19 | 1.37 | 3.18 | 18.50 |
 
 Every row holds at every crossing. S11 is -11.46 dB or less (the stretch limit of -10 dB is met too), S21 13.59 dB or more, the noise figure 3.65 dB or less, with a band average of 2.96 dB or less, and mu 1.235 or more. The rows with every strap estimate at half and one and a half times (s11_straps, nf_straps), which the crossing configuration inherits, read -11.51 dB and 3.64 dB at worst. The ripple is largest with fast HBTs and slow passives (3.11 dB, within 3.5 dB), where the gain rises most toward the top of the band. The power reads above 21 mW at 2.6 V, but the specification bounds the power at the typical corner only.
 
